@@ -1,0 +1,32 @@
+"""flat: response at 1 GHz against 2.4 GHz at -15 dBm, same trimmed codes.
+
+Codes: the production routine on this bench's own CW transients at 2.4 GHz (the model's composed
+sweeps are not built yet). Figure: delta_db = 20 log10(out(1 GHz) / out(2.4 GHz)).
+"""
+import math
+import sys
+
+sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.dirname(__file__)))
+from botrms import bench, trim  # noqa: E402
+
+
+def main():
+    try:
+        result = bench.trim_from_cw("flat")
+    except trim.TrimError as err:
+        bench.refused(err)
+        return 0
+    f1, f2 = 1e9, 2.4e9
+    v1, v2 = bench.parallel(lambda f: bench.read_cw(-15, result.slope, result.icpt, f=f, tag="flat_"), (f1, f2))
+    bench.figure("out_1g_v", v1)
+    bench.figure("out_2g4_v", v2)
+    bench.figure("delta_db", 20 * math.log10(v1 / v2))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except bench.BenchError as err:
+        print(f"simulation failed: {err}", flush=True)
+        sys.exit(1)

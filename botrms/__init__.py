@@ -1,0 +1,1 @@
+"""botrmsprobe: design scripts (gm/ID tables, detection law, production trim)."""

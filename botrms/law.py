@@ -1,0 +1,225 @@
+"""The detection law of botrmsprobe and the laws of its two trim DACs, as named design constants.
+
+Line level P (dBm) into 50 ohm, detector absent:
+
+    Vrms(P) = sqrt(10**(P/10) * 1 mW * 50 ohm)
+
+Target law (specification):    out = S_NOM * Vrms,  S_NOM = 4.0 V/V
+Law error at P:                 e(P) = 20 log10(out / (S_NOM * Vrms(P)))  dB
+
+The chain squares, averages, then takes the root, so offsets add in the mean-square (ms) domain.
+The routine fits, with one curvature constant g for all parts (driver + squarer compression):
+
+    out^2 = S^2 * (Vrms^2 + b) * (1 - g * Vrms^2)
+
+S is the slope (V/V), b the ms offset referred to the line (V^2 of Vrms^2). Knowing g, the trim
+aims at b = 0 and S = s_target(g), which centres the compression over -25 to -5 dBm. The unit of
+offsets is
+
+    u = Vrms(-25 dBm)^2 = 158 uV^2   (the line's ms signal at -25 dBm)
+
+Intercept error (specification, fit without g):  10 log10(1 + b / u)  dB.
+
+Slope DAC (design review DR4): i_ref = (21 + n) LSB, n = sl[6:0]; out goes as sqrt(i_ref), so
+
+    S(n) = S(32) * sqrt((21 + n) / 53)
+
+Intercept DAC: ic[9:0] offset binary, code 512 adds nothing. The DAC current adds to the OTA's
+signal current before the root, and i_ref multiplies everything after it, so one code moves
+
+    out^2 by K_IC * (21 + n)   V^2,   i.e.   b by K_IC * (21 + n) / S(n)^2   (V^2 of Vrms^2).
+
+Since S(n)^2 goes as (21 + n), the step in b does not depend on the slope code. K_IC * 53 / S^2 is
+"the sensitivity estimated from S"; it is only an estimate because S does not reveal the V-to-I
+resistor and the root stage's gain separately (second review, case 1): trim.py measures it.
+
+Placeholders the lead sets from the transistor benches: G_CURV, K_IC, IC_PRE (each marked below).
+"""
+import math
+
+import numpy as np
+
+# ---------------------------------------------------------------- line and target law
+
+R_LINE = 50.0                       # ohm, the line's reference impedance
+S_NOM = 4.0                         # V/V, out = S_NOM * Vrms (specification)
+LEVELS_DBM = (-25, -20, -15, -10, -5)          # the five transistor levels
+TRIM_LEVELS_DBM = (-20, -10)                   # the production routine's CW readings
+STEP_LEVELS_DBM = tuple(range(-25, -4))        # 1 dB steps, -25 to -5 dBm (the model's 21)
+
+
+def vrms(p_dbm):
+    """Line RMS voltage (V) at level p_dbm into 50 ohm."""
+    return np.sqrt(10.0 ** (np.asarray(p_dbm, dtype=float) / 10.0) * 1e-3 * R_LINE)
+
+
+U_LINE = float(vrms(-25)) ** 2      # V^2, the unit u of ms offsets (line-referred)
+
+
+def law_error_db(out, p_dbm):
+    """20 log10(out / (S_NOM * Vrms(P))); raises ValueError for an output that is not positive."""
+    out = np.asarray(out, dtype=float)
+    if not np.all(np.isfinite(out)) or np.any(out <= 0):
+        raise ValueError(f"law error needs a positive output, got {out} V at {p_dbm} dBm")
+    err = 20.0 * np.log10(out / (S_NOM * vrms(p_dbm)))
+    return float(err) if err.ndim == 0 else err
+
+
+# ---------------------------------------------------------------- fitted law with curvature
+
+# From the transistors at tt (issue 2): a fit of out^2 = S^2 (Vrms^2 + b)(1 - g Vrms^2) through
+# transient readings at -25, -20, -15, -10 and -5 dBm of the whole detector at slope 32 and
+# intercept 512 (b = +0.87 u, near the trimmed state) gave g = 4.41 /V^2: 0.32 dB of reading at
+# -5 dBm, driver and squarer compression plus the root's exponent error (at a +20 u offset the
+# same fit gives 2.2 /V^2: the root's error depends on where it works, so g is taken where a
+# trimmed part works). One number for all parts until the model gives the corners; 0 is the
+# plain law. The Architecture's budget edge, 0.30 dB at -5 dBm, is 4.2 /V^2.
+G_CURV = 4.4                        # 1/V^2
+
+
+# The root stage reads low at the bottom of its range once the law is fitted through -20 and
+# -10 dBm: after trim at tt (issue 2) the -25 dBm reading, settled (3 us), gave an ms offset of
+# -0.24 u where the fit said -0.07 u; the root alone, fitted through 0.16 and 1.6 uA, reads
+# -0.41 dB at 50 nA (its unit bench). The production routine aims the fitted intercept at
+# +B_AIM_U so that the bottom of the range lands near zero offset (trim(b_aim_u=B_AIM_U)).
+B_AIM_U = 0.17                      # u
+
+
+def law_out(p_dbm, s, b, g=G_CURV):
+    """out = sqrt(S^2 (Vrms^2 + b)(1 - g Vrms^2)), zero where the ms argument is not positive."""
+    x = vrms(p_dbm) ** 2
+    ms = s * s * (x + b) * (1.0 - g * x)
+    out = np.sqrt(np.maximum(ms, 0.0))
+    return float(out) if np.ndim(out) == 0 else out
+
+
+def s_target(g=G_CURV):
+    """Slope the trim aims for: it centres the known compression over -25 to -5 dBm.
+
+    With b = 0 the law error is 20 log10(S / S_NOM) + 10 log10(1 - g Vrms^2): aiming S at
+    S_NOM / ((1 - g x(-25)) (1 - g x(-5)))^(1/4) makes the errors at -25 and -5 dBm equal and
+    opposite (+-0.15 dB at G_CURV = 4.2) instead of 0 and -0.30 dB. g = 0 gives S_NOM.
+    """
+    c25, c5 = (1.0 - g * float(vrms(p)) ** 2 for p in (STEP_LEVELS_DBM[0], STEP_LEVELS_DBM[-1]))
+    return S_NOM / (c25 * c5) ** 0.25
+
+
+def fit_two_point(v20, v10, g=G_CURV):
+    """(S, b) of out^2 = S^2 (Vrms^2 + b)(1 - g Vrms^2), exact through the -20 and -10 dBm readings.
+
+    With y = out^2 / (1 - g x) and x = Vrms^2, the law is the line y = S^2 (x + b):
+    S^2 = (y10 - y20) / (x10 - x20),  b = y20 / S^2 - x20.
+    """
+    x20, x10 = (float(vrms(p)) ** 2 for p in TRIM_LEVELS_DBM)
+    c20, c10 = 1.0 - g * x20, 1.0 - g * x10
+    if c10 <= 0 or c20 <= 0:
+        raise ValueError(f"curvature g = {g} /V^2 leaves no signal at -10 dBm (1 - g Vrms^2 <= 0)")
+    y20, y10 = v20 * v20 / c20, v10 * v10 / c10
+    if not y10 > y20:
+        raise ValueError(f"fit needs V10 > V20 after the curvature, got V20 = {v20} V, V10 = {v10} V")
+    s2 = (y10 - y20) / (x10 - x20)
+    return math.sqrt(s2), y20 / s2 - x20
+
+
+def intercept_error_db(b):
+    """10 log10(1 + b / Vrms(-25 dBm)^2) dB; raises ValueError where 1 + b/u <= 0 (reads zero)."""
+    r = 1.0 + b / U_LINE
+    if not r > 0:
+        raise ValueError(f"intercept undefined: offset b = {b / U_LINE:.2f} u leaves 1 + b/u = {r:.3f}"
+                         " <= 0, the detector reads zero at -25 dBm")
+    return 10.0 * math.log10(r)
+
+
+# ---------------------------------------------------------------- slope DAC (DR4)
+
+SLOPE_OFFSET = 21                   # i_ref = (SLOPE_OFFSET + n) LSB
+SLOPE_CODES = range(0, 128)         # sl[6:0]
+SLOPE_POWER_ON = 32
+
+
+def slope_gain(n):
+    """S(n) / S(32) = sqrt((21 + n) / 53)."""
+    return math.sqrt((SLOPE_OFFSET + n) / (SLOPE_OFFSET + SLOPE_POWER_ON))
+
+
+def slope_gain_db(n):
+    return 20.0 * math.log10(slope_gain(n))
+
+
+def slope_step_db(n):
+    """Gain step from code n to n + 1: 10 log10((22 + n) / (21 + n)) dB, largest at n = 0."""
+    return slope_gain_db(n + 1) - slope_gain_db(n)
+
+
+def slope_code_for(s_now, n_now, s_target=S_NOM):
+    """Nearest code in dB to s_target, from S = s_now measured at code n_now and the DAC law.
+
+    May return a code outside SLOPE_CODES; the caller decides (trim raises).
+    """
+    x = (s_target / s_now) ** 2 * (SLOPE_OFFSET + n_now)      # the ideal (21 + n), real valued
+    lo = math.floor(x)
+    if lo < 1:
+        return lo - SLOPE_OFFSET                               # far below code 0 anyway
+    # nearest in log: pick lo or lo + 1 by the smaller |ln((21 + n) / x)|
+    pick = lo if abs(math.log(lo / x)) <= abs(math.log((lo + 1) / x)) else lo + 1
+    return pick - SLOPE_OFFSET
+
+
+# ---------------------------------------------------------------- intercept DAC
+
+ICPT_MID = 512                      # offset binary: 512 adds no offset
+ICPT_CODES = range(0, 1024)         # ic[9:0]
+ICPT_POWER_ON = ICPT_MID
+
+# out^2 per intercept code per unit of (21 + n), V^2. Design value from docs/design.md (out = 0.5 V
+# at i_sig = 5 uA at slope code 32, one code 4 nA): 0.25 / (53 * 5e-6) * 4e-9 = 3.77e-6 V^2.
+# Measured on the transistors at tt (issue 2): -20 dBm at slope 32, intercept 512 and 762 moved
+# out^2 by 1.905e-4 V^2 a code, K_IC = 3.59e-6 V^2 (0.074 u a code at S = 4, +-38 u over the range).
+# The routine measures the sensitivity itself (round 1); K_IC is the estimate it is checked against.
+K_IC = 3.59e-6
+
+
+def icpt_step_b(s, n=SLOPE_POWER_ON, k_ic=K_IC):
+    """The sensitivity estimated from S: b per intercept code, K_IC (21 + n) / S^2 (V^2 of Vrms^2)."""
+    return k_ic * (SLOPE_OFFSET + n) / (s * s)
+
+
+# PLACEHOLDER, to be set by the lead from the model bench's systematic offset and sigma at ss_cold
+# (design review DR1): round 1's pre-offset in codes, about +(systematic + 4 sigma). 500 codes add
+# 39.5 u at S = 4 with K_IC above: 4 sigma of 10 u, no systematic part. It must stay below 511 so
+# that the routine can step up from 512 + IC_PRE for its sensitivity reading.
+IC_PRE = 500
+OFFSET_SIGMA_U = 10.0               # ms offset sigma budget (architecture, Budgets), in u
+
+assert 0 < IC_PRE < ICPT_CODES[-1] - ICPT_MID
+
+
+# ---------------------------------------------------------------- a synthetic part
+
+class SyntheticPart:
+    """A part that follows the fitted law exactly, with a root stage that clips at a floor.
+
+        S(n)  = s32 * sqrt((21 + n) / 53)
+        delta = k_ic * 53 / s32^2                      (b per intercept code, the part's own)
+        out   = sqrt(max(floor, S(n)^2 (Vrms^2 + b + (ic - 512) delta)(1 - g Vrms^2)))
+
+    b_u is the ms offset in u; k_ic the part's own out^2 per code per (21 + n), which may differ
+    from the design constant K_IC; floor (V^2) is what the root stage gives when its input current
+    is at or below zero (0 makes a clipped reading read 0 V).
+    """
+
+    def __init__(self, s32=S_NOM, b_u=0.0, k_ic=K_IC, g=G_CURV, floor=(2e-3) ** 2):
+        self.s32, self.b, self.k_ic, self.g, self.floor = s32, b_u * U_LINE, k_ic, g, floor
+        self.delta = k_ic * (SLOPE_OFFSET + SLOPE_POWER_ON) / (s32 * s32)
+
+    def s(self, n):
+        return self.s32 * slope_gain(n)
+
+    def read(self, p_dbm, slope_code, icpt_code):
+        x = float(vrms(p_dbm)) ** 2
+        ms = self.s(slope_code) ** 2 * (x + self.b + (icpt_code - ICPT_MID) * self.delta) * (1 - self.g * x)
+        return math.sqrt(max(self.floor, ms))
+
+    def b_at(self, icpt_code):
+        """The part's ms offset (V^2) at an intercept code."""
+        return self.b + (icpt_code - ICPT_MID) * self.delta

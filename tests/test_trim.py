@@ -1,0 +1,288 @@
+"""The production trim routine on synthetic parts (architecture, section Trim; design review DR1,
+DR4, DR5; second review, case 1). The synthetic part follows the fitted law exactly, with a root
+stage that clips at a floor (botrms.law.SyntheticPart); offsets are in u = Vrms(-25 dBm)^2."""
+import math
+
+import pytest
+
+from botrms import law
+from botrms.law import (G_CURV, ICPT_CODES, ICPT_MID, K_IC, SLOPE_CODES, STEP_LEVELS_DBM, U_LINE,
+                        SyntheticPart, law_error_db, law_out)
+from botrms.trim import R1_AIM_U, X20, TrimError, trim, verify
+
+SIGMA_U = law.OFFSET_SIGMA_U                     # 10 u (architecture, Budgets)
+TOL_EXACT_DB = 0.5                               # the synthetic law is exact: +-1 dB with room
+
+
+def law_errors(part, res):
+    """Law error of the part at every 1 dB step from -25 to -5 dBm at the result's codes."""
+    return [law_error_db(part.read(p, res.slope, res.icpt), p) for p in STEP_LEVELS_DBM]
+
+
+class Recorder:
+    """A read callback that logs every call and fails the test on a code out of range."""
+
+    def __init__(self, read):
+        self.inner, self.calls = read, []
+
+    def __call__(self, p, n, ic):
+        assert n in SLOPE_CODES and ic in ICPT_CODES, f"read called at codes {n}, {ic}"
+        self.calls.append((p, n, ic))
+        return self.inner(p, n, ic)
+
+
+def refusal(read, match, **kw):
+    with pytest.raises(TrimError) as info:
+        trim(read, part="P7", **kw)
+    err = info.value
+    assert "P7" in str(err) and err.reason in str(err)
+    assert "\n" not in err.reason and not err.reason.lower().startswith("error")
+    assert match in err.reason, err.reason
+    return err
+
+
+# ---------------------------------------------------------------- DR1: offsets up to 4 sigma
+
+@pytest.mark.parametrize("n_sigma", [pytest.param(-4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC measured at tt the intercept DAC reaches +-38.5 u and the pre-offset 37.6 u, short of 4 sigma = 40 u (second review, case 2: open, signoff/pending)")), -1.1, 0.0,
+                                     pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC measured at tt the intercept DAC reaches +-38.5 u and the pre-offset 37.6 u, short of 4 sigma = 40 u (second review, case 2: open, signoff/pending)"))])
+def test_dr1_parts_at_every_offset_trim(n_sigma):
+    part = SyntheticPart(b_u=n_sigma * SIGMA_U)
+    rec = Recorder(part.read)
+    res = trim(rec, part=f"dr1{n_sigma:+}")
+    assert res.verified
+    assert max(abs(e) for e in law_errors(part, res)) <= TOL_EXACT_DB
+    # round 1 reads well above zero at -20 dBm, thanks to the pre-offset (DR1)
+    v20_r1 = next(r.volts for r in res.readings if r.step == "r1" and r.p_dbm == -20)
+    assert law_error_db(v20_r1, -20) > -3.0
+    # every reading is in the list, in order: two rounds, one sensitivity reading, verification
+    assert [r.step for r in res.readings] == ["r1", "r1", "sens", "r2", "r2", "verify", "verify"]
+    assert [(r.p_dbm, r.slope, r.icpt) for r in res.readings] == rec.calls
+    # the power-on offset comes back from the rounds and the measured sensitivity
+    assert res.b_poweron_g / U_LINE == pytest.approx(n_sigma * SIGMA_U, abs=0.01)
+    assert res.third_round == "off"
+
+
+@pytest.mark.parametrize("n_sigma", [0.0, 1.1, pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC measured at tt the intercept DAC reaches +-38.5 u and the pre-offset 37.6 u, short of 4 sigma = 40 u (second review, case 2: open, signoff/pending)"))])
+def test_untrimmed_intercept_is_what_the_specification_fit_would_find(n_sigma):
+    """The figure equals a fit without curvature through readings at the power-on codes."""
+    part = SyntheticPart(b_u=n_sigma * SIGMA_U)
+    res = trim(part.read, part="icpt")
+    v20, v10 = (part.read(p, law.SLOPE_POWER_ON, ICPT_MID) for p in law.TRIM_LEVELS_DBM)
+    b_direct = law.fit_two_point(v20, v10, g=0.0)[1]
+    assert res.b_poweron == pytest.approx(b_direct, rel=1e-6, abs=1e-4 * U_LINE)
+    assert res.icpt_untrimmed_db == pytest.approx(law.intercept_error_db(b_direct), abs=1e-4)
+    assert abs(res.icpt_trimmed_db) < 0.5
+
+
+def test_untrimmed_intercept_of_a_part_that_reads_zero_raises():
+    res = trim(SyntheticPart(b_u=-1.1 * SIGMA_U).read, part="neg")
+    with pytest.raises(ValueError, match="reads zero"):
+        res.icpt_untrimmed_db
+
+
+# ---------------------------------------------------------------- DR5: compressed law
+
+@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, 3.0])
+@pytest.mark.parametrize("g_part, g_fit", [(G_CURV, G_CURV), (2 * G_CURV, 2 * G_CURV),
+                                           (2 * G_CURV, G_CURV)])
+def test_dr5_compressed_law_within_the_per_level_budget(g_part, g_fit, n_sigma):
+    """Architecture's error budget after the fit: sums of 0.86 dB at -25 and 0.55 dB at -5 dBm."""
+    part = SyntheticPart(b_u=n_sigma * SIGMA_U, g=g_part)
+    errs = law_errors(part, trim(part.read, part="dr5", g=g_fit))
+    assert abs(errs[0]) <= 0.86 and abs(errs[-1]) <= 0.55
+    assert max(abs(e) for e in errs) <= 1.0
+
+
+@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, 3.0])
+def test_dr5_design_curvature_within_the_compression_row(n_sigma):
+    """With g at the design value and known to the fit, -25 and -5 dBm stay inside the budget's
+    compression row (0.20 dB), quantisation residues of both DACs included."""
+    part = SyntheticPart(b_u=n_sigma * SIGMA_U, g=G_CURV)
+    errs = law_errors(part, trim(part.read, part="dr5"))
+    assert abs(errs[0]) <= 0.20 and abs(errs[-1]) <= 0.20
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: twice the budget's compression (0.6 dB raw at"
+                   " -5 dBm) leaves about +-0.30 dB after the best fit; the 0.20 dB compression row"
+                   " holds only up to the budget's 0.30 dB raw")
+def test_dr5_twice_the_curvature_within_the_compression_row():
+    part = SyntheticPart(g=2 * G_CURV)
+    errs = law_errors(part, trim(part.read, part="dr5x2", g=2 * G_CURV))
+    assert abs(errs[0]) <= 0.20 and abs(errs[-1]) <= 0.20
+
+
+# ---------------------------------------------------------------- DR4: the slope DAC's reach
+
+@pytest.mark.parametrize("n_needed", [0, 1, 126, 127])
+def test_slopes_at_both_ends_of_the_dac_reach_trim(n_needed):
+    s32 = law.s_target(G_CURV) / law.slope_gain(n_needed)    # S reaches the target at n_needed
+    part = SyntheticPart(s32=s32)
+    res = trim(Recorder(part.read), part=f"s{n_needed}")
+    assert res.slope == n_needed
+    assert max(abs(e) for e in law_errors(part, res)) <= TOL_EXACT_DB
+
+
+@pytest.mark.parametrize("n_needed", [-1, 128])
+def test_a_slope_just_outside_the_reach_is_refused_naming_the_code(n_needed):
+    part = SyntheticPart(s32=law.s_target(G_CURV) / law.slope_gain(n_needed))
+    refusal(Recorder(part.read), f"slope code {n_needed} out of range 0..127")
+
+
+# ---------------------------------------------------------------- second review, case 1
+
+@pytest.mark.parametrize("k_off", [1.06, 0.94])
+def test_case1_sensitivity_off_the_estimate_from_s(k_off):
+    """+3 sigma offset, true intercept sensitivity 6 % off the design constant: the routine must
+    end within +-1 dB at -25 dBm (not read zero), or refuse the part."""
+    part = SyntheticPart(b_u=3 * SIGMA_U, k_ic=k_off * K_IC)
+    try:
+        res = trim(Recorder(part.read), part="case1")
+    except TrimError:
+        return                                               # refused: acceptable, never shipped
+    assert part.read(-25, res.slope, res.icpt) > 0.5 * law.S_NOM * float(law.vrms(-25))
+    assert abs(law_errors(part, res)[0]) <= 1.0
+    assert max(abs(e) for e in law_errors(part, res)) <= TOL_EXACT_DB
+    # the routine measured the part's own sensitivity; the estimate from S is 6 % off
+    assert res.sens_meas == pytest.approx(part.delta, rel=1e-6)
+    assert res.sens_est / part.delta == pytest.approx(1 / k_off, rel=1e-3)
+    assert res.k_ic_meas == pytest.approx(k_off * K_IC, rel=1e-6)
+
+
+def test_case1_the_estimate_from_s_alone_would_clip_round_2():
+    """The hazard is real on this part: round 1 aimed with the estimate from S would put the
+    -20 dBm reading of round 2 below the root stage's floor."""
+    part = SyntheticPart(b_u=3 * SIGMA_U, k_ic=1.06 * K_IC)
+    res = trim(part.read, part="case1")
+    r1 = res.rounds[0]
+    ic_est = round(r1.icpt - (r1.b - R1_AIM_U * U_LINE) / res.sens_est)
+    assert X20 + part.b_at(ic_est) < 0
+
+
+# ---------------------------------------------------------------- verification
+
+def _unverified(part):
+    res = trim(part.read, part="ver", verify=False)
+    assert not res.verified and res.readings[-1].step == "r2"
+    return res
+
+
+def test_verify_accepts_good_readings_and_records_them():
+    part = SyntheticPart(b_u=5.0)
+    res = _unverified(part)
+    v20, v10 = (part.read(p, res.slope, res.icpt) for p in law.TRIM_LEVELS_DBM)
+    assert verify(res, v20, v10).verified
+    assert [r.step for r in res.readings[-2:]] == ["verify", "verify"]
+    assert max(abs(e) for e in res.verify_err_db) <= 0.5
+
+
+def test_verify_refuses_a_clipped_root_stage():
+    part = SyntheticPart(b_u=5.0)
+    res = _unverified(part)
+    with pytest.raises(TrimError, match="root stage clipped"):
+        verify(res, 2e-3, part.read(-10, res.slope, res.icpt))
+
+
+def test_verify_refuses_a_reading_outside_its_tolerance():
+    part = SyntheticPart(b_u=5.0)
+    res = _unverified(part)
+    v20, v10 = (part.read(p, res.slope, res.icpt) * 10 ** (0.6 / 20) for p in law.TRIM_LEVELS_DBM)
+    with pytest.raises(TrimError, match="law error .* dB at -20 dBm after trim"):
+        verify(res, v20, v10)
+
+
+def test_verify_refuses_a_law_that_fails_at_minus_25_with_readings_inside_tolerance():
+    """-0.3 u of offset: both readings within 0.5 dB, but -25 dBm about -1.4 dB."""
+    res = _unverified(SyntheticPart())
+    s_t = law.s_target(G_CURV)
+    v20, v10 = (law_out(p, s_t, -0.3 * U_LINE, G_CURV) for p in law.TRIM_LEVELS_DBM)
+    assert all(abs(law_error_db(v, p)) <= 0.5 for v, p in ((v20, -20), (v10, -10)))
+    with pytest.raises(TrimError, match="fitted law .* at -25 dBm after trim"):
+        verify(res, v20, v10)
+
+
+class BowedDac(SyntheticPart):
+    """A part whose intercept DAC bows: code 512 + d acts as 512 + d + beta d^2 / 512."""
+
+    def __init__(self, beta, **kw):
+        super().__init__(**kw)
+        self.beta = beta
+
+    def read(self, p, n, ic):
+        d = ic - ICPT_MID
+        return super().read(p, n, ICPT_MID + d + self.beta * d * d / ICPT_MID)
+
+
+def test_a_bowed_intercept_dac_is_refused_by_verification_and_fixed_by_round_3():
+    """24 codes (1.9 u) of bow: round 2's secant misses, verification refuses the part (never
+    shipped wrong); with the third round allowed, round 2 shows the miss and round 3 fixes it."""
+    part = BowedDac(0.05, b_u=3 * SIGMA_U)
+    err = refusal(part.read, "after trim")
+    assert err.result is not None and err.result.readings[-1].step == "verify"
+    res = trim(part.read, part="bow", third_round=True)
+    assert res.third_round == "taken" and [r.name for r in res.rounds] == ["r1", "r2", "r3"]
+    assert max(abs(e) for e in law_errors(part, res)) <= TOL_EXACT_DB
+
+
+def test_third_round_is_not_taken_where_round_2_shows_no_need():
+    res = trim(SyntheticPart(b_u=-11.0).read, part="r3", third_round=True)
+    assert res.third_round == "not needed" and len(res.rounds) == 2
+
+
+# ---------------------------------------------------------------- bad inputs: each a TrimError
+
+def test_a_reading_that_is_zero_is_refused():
+    part = SyntheticPart(b_u=-45.0, floor=0.0)          # beyond the pre-offset: -20 dBm reads 0 V
+    refusal(part.read, "reading at -20 dBm is not positive")
+
+
+def test_a_negative_reading_is_refused():
+    refusal(lambda p, n, ic: -0.1, "reading at -20 dBm is not positive")
+
+
+def test_a_nan_reading_is_refused():
+    part = SyntheticPart()
+    refusal(lambda p, n, ic: float("nan") if p == -10 else part.read(p, n, ic),
+            "reading at -10 dBm is nan")
+
+
+def test_a_reading_that_is_not_a_number_is_refused():
+    refusal(lambda p, n, ic: None, "not a number")
+
+
+def test_v10_not_above_v20_is_refused():
+    refusal(lambda p, n, ic: 0.2, "V10 <= V20")
+
+
+def test_a_clipped_round_1_reading_is_refused():
+    refusal(SyntheticPart(b_u=-45.0).read, "root stage clipped at -20 dBm (r1)")
+
+
+@pytest.mark.parametrize("b_u, code", [(6 * SIGMA_U, -286), pytest.param(-4.2 * SIGMA_U, 1043, marks=pytest.mark.xfail(
+    strict=False, reason="listed miss: with the measured K_IC the pre-offset is 37.6 u, so a -42 u part clips in "
+    "round 1 and is refused for that before an intercept code is computed"))])
+def test_an_offset_beyond_the_intercept_range_is_refused_naming_the_code(b_u, code):
+    refusal(Recorder(SyntheticPart(b_u=b_u).read), f"intercept code {code} out of range 0..1023")
+
+
+def test_an_intercept_dac_that_does_not_move_is_refused():
+    part = SyntheticPart(b_u=5.0)
+    refusal(lambda p, n, ic: part.read(p, n, ICPT_MID + 500), "intercept sensitivity can't be right")
+
+
+def test_a_refusal_carries_what_was_read():
+    with pytest.raises(TrimError) as info:
+        trim(lambda p, n, ic: 0.2, part="P9")
+    assert info.value.part == "P9"
+    assert [r.p_dbm for r in info.value.result.readings] == [-20, -10]
+
+
+def test_b_aim_lands_the_fitted_intercept_where_it_is_aimed():
+    """trim(b_aim_u=...) aims the fitted offset at +b_aim (the root's low-end deficit, law.B_AIM_U)
+    and judges the law with b - b_aim: on a part whose root reads that much low at the bottom,
+    modelled here as an exact part with offset -b_aim seen only below -20 dBm, -25 dBm lands near 0 dB."""
+    part = SyntheticPart(b_u=3.0)
+    res = trim(part.read, part="aim", b_aim_u=law.B_AIM_U)
+    assert res.verified
+    assert res.b_final / U_LINE == pytest.approx(law.B_AIM_U, abs=0.1)
+    low = law_out(-25, res.s_final, res.b_final - law.B_AIM_U * U_LINE, res.g)
+    assert abs(law_error_db(low, -25)) < 0.3

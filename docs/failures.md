@@ -1,0 +1,112 @@
+# Design failures met, with cause and fix
+
+One note a failure: what failed, its cause, its fix. Figures name the simulation that showed
+them; "core bench" is the driver and squarer alone with ideal bias currents and an ideal vcm
+(transient at tt, trapezoidal 10 ps, mean of v(msp) - v(msn) over the last 100 ns of 150-300 ns).
+
+## Issue 2: first cut of the whole detector at the typical corner
+
+### botrms_core (driver and squarer)
+
+- **Input pair 3x over its current density; tail in triode.** Core bench, first run: pair source
+  at 0.09 V, x swing nearly all on one side. Cause: in the kit's MOS PCell `w` is the total width
+  over all fingers, and the pair was written as w=4u ng=2 for 0.53 mA (130 uA/um). Fix: every
+  width in the cells is now the total width (pair w=10u ng=4 at 30 uA/um).
+- **Squarer gave a third of the expected ms; x and the FVF output out of step.** Core bench:
+  u = 0.29 mV where the square law promised about 1 mV; the FVF output sp swung 20 mVpp for
+  7 mVpp at its gate. Cause: the FVF loop (25 uA, a long-L PMOS source on its inner node) was too
+  slow at 2.4 GHz, so the quad's sources did not follow x. Fix: FVF at 50 uA, a short-L PMOS
+  source and a small sink device (little C on the inner node): u = 0.76 mV, then 1.15 mV with
+  the quad at L 0.25 and 10 kohm loads.
+- **1 GHz read 1.21 dB above 2.4 GHz (flat_1g limit +-1 dB).** Core bench, -25 and -5 dBm at
+  1 and 2.4 GHz. Cause: the RF poles (x node: 1 kohm against about 35 fF of quad gates at L 0.5;
+  the FVF loop) droop 2.4 GHz against 1 GHz. Fix: quad and FVF input at L 0.25 (less C on x),
+  short PMOS FVF sources (+0.72 dB left), then the input high-pass as a designed tilt, as the
+  Architecture's flat budget allows: Rb 20 kohm -> 4 kohm (0.43 GHz, with a 1 pF bypass on the
+  gate bias): +0.13 dB.
+- **Saturation margin below zero in the FVF at -5 dBm.** Core bench with PSP's vds and vdss read
+  over a -5 dBm transient: FVF input -46 mV, FVF sink -20 mV, driver tail -15 mV at tt. Cause:
+  the single-ended drive leaves about 4x more swing on xn than on xp (the source nodes' C passes
+  the input's common mode at 2.4 GHz), and the FVF's window (sink Vgs less two Vdsat) is narrow.
+  Fix so far: a narrower FVF sink (higher Vgs: more room for the input device), vcm 0.90 V,
+  pair source 0.27 V: least margin +25 mV at tt, still short of the 50 mV row. Open
+  (signoff/pending): balancing the driver at RF is the fix at the cause.
+
+### Benches
+
+- **Gear at 20-40 ps read the ms 7-25 % low.** Core bench at 5, 10, 20, 40 ps: the mean of
+  v_ms fell with the step under gear (numerical damping of the 2.4 GHz swing), and would not
+  fall alike at 1 GHz (a false flat_1g). Fix: trapezoidal at 20 ps, within 0.6 % of gear at
+  5 ps at both frequencies, at a quarter of the cost.
+
+### botrms_sqrt and botrms_dac (root stage, bias, slope DAC)
+
+Unit decks at tt with ideal currents into iin and i_ref from botrms_dac (helper's scratch decks,
+not committed; their figures are repeated by the whole-detector benches).
+
+- **Wide PMOS fingers lost their weak-inversion current.** The kit's PMOS gave 0.15 uA/um at
+  10 um a finger but 0.001 uA/um at 38 um, same Vsg. Fix: every PMOS finger <= 5 um; ratios
+  set by finger count.
+- **An NMOS translinear core and plain NMOS mirrors gave 5-15 % law and offset errors.** Cause:
+  weak-inversion NMOS current moves about 1.3 % per 10 mV of Vds even at L 2 um (PMOS about
+  0.1 %). Fix: a PMOS core, and cascodes that match Vds on every NMOS copy.
+- **Parameter clash.** A deck-level `.param NG` collided with the device's `ng` (ngspice ignores
+  case): "Undefined parameter [l]". Fix: renamed.
+- **The root's loop oscillated** (15 MHz at i_sig 5 uA, phase margin -20 deg). Cause: a large
+  output replica on the integrating node and a degenerated transconductance whose gain grows
+  with current faster than the core's poles. Fix: a small replica (1.6 um fingers), a resistor
+  zero in series with the Miller capacitor, the capacitor retuned (68 deg at 0.16 uA, 35 deg
+  at 15 uA).
+- **The loop saturated at 16-25 uA** (iin above 1 V). Cause: headroom of the mirror input and
+  of the output-current mirror. Fix: wide cascodes, the mirror at L 1 um, the input amplifier
+  at 20 uA.
+- **Open: slope-code law off by up to 1.0 dB** against sqrt((21 + n)/53) (code 127 at 0.5 uA:
+  +1.03 dB; at 5 uA: -0.63 dB). Cause: the core devices in moderate inversion at the largest
+  i_ref and the smallest i_sig. Round 2's secant absorbs a smooth error; the fix at the cause is
+  larger core units or a smaller slope LSB, retuning the loop.
+- **Open: exponent error of the root**, gain falling about 0.1 dB a decade from 0.16 to 5 uA
+  (core moderate inversion, output-mirror ratio drift about 2 %): -0.41 dB at -25 dBm after the
+  two-point fit, against 0.25 dB in the Architecture's error budget.
+
+### botrms_ota (averaging, closed-loop V-to-I, intercept DAC)
+
+Unit decks at tt (helper's scratch decks, not committed); vi_lin is the committed bench.
+
+- **The first draft latched at its operating point.** Single 48 um PMOS fold sources gave 4 uA
+  where 12 uA was meant, and NMOS mirrors of 1.6 against 16 um width were 30 % off (narrow-width
+  effects in the kit's models). Fix: identical fingers of at most 10 um, ratios by finger count.
+- **Phase margin 28-44 deg, 1 % settling 240 ns.** Cause: a large 4/16 um fold mirror put a
+  3.5 MHz pole-zero pair inside the loop, and Mo's gm moved 3.3x over 5-30 uA. Fix: 2/4 um fold
+  mirror, a smaller Mo with a 2.3 kohm source resistor, Miller compensation 198 fF with 39 kohm
+  zero: 49-76 deg over -50 mV to 0.5 V at tt.
+- **Gain error 0.71 % in the first cut.** Cause: input pairs in moderate inversion (their own
+  2/gm a third of the degeneration) and tails near triode at 0.5 V. Fix: weak-inversion 8/2 um
+  pairs, fold nodes raised to vdd - 0.24 V, degeneration 149 -> 110 kohm: 0.16 % (vi_lin, tt).
+- **Open: vi_lin 1.5 % at ss (1.08 V, -40 C) at 0.5 V.** Cause: the feedback gate ra =
+  vdd - 0.1 - v_ms falls below Vgs plus the tail's Vdsat above about 0.45 V. Needs rr nearer vdd
+  or lower-voltage tails (corners: next issue).
+- **Open: vi_lin 1.8 % at ff (1.32 V, 85 C) at small v_ms.** Cause: the output PMOS mirror's
+  diode-side cascode goes into triode at 5 uA (+1.4 % copy error); the cascode bias has a
+  0.66-0.70 V window at tt serving both 5 and 30 uA. Needs a cascode bias that tracks the current.
+- **Open: offset of the block, 5.3 mV sigma** (30 seeds, tt; about 5 u), from the degenerated
+  input stage's low transconductance (6 uS): every current mismatch after it is divided by it.
+  With the squarer's share this may not fit +-512 LSB at 4 sigma (second review, case 2).
+
+### botrms/trim.py and botrms/law.py (first version, pytest on synthetic parts)
+
+- **The intercept DAC's reach has no spare.** At the design K_IC the DAC reaches +-40.4 u, exactly
+  4 sigma of 10 u: a -4 sigma part trims to code 1018, the same part with a sensitivity 6 % low
+  needs code 1050 and is refused. A pre-offset of 400 codes (31.6 u) left -4 sigma parts clipped
+  in round 1, so IC_PRE is 500. Fix at the cause: the second review's case 2 (the offset budgeted
+  in volts against the DAC, or a wider DAC), with the corners (signoff/pending).
+- **The slope DAC's step at code 0 is 0.202 dB**, over the Architecture's "<= 0.20 dB" (every
+  other step <= 0.193 dB). Half a step, 0.101 dB, against the 0.10 dB row. Fix: none needed in
+  the routine; the figure is stated as it is.
+- **A fit that knows g but aims at S = 4.0 left -0.30 dB at -5 dBm** (over the 0.20 dB row).
+  Fix: aim at s_target(g), which centres the compression error, and pick the code pair jointly
+  (0.17 dB at -25 dBm, 0.14 dB at -5 dBm on the synthetic law).
+- **A bowed intercept DAC (24 codes of quadratic bow) made two rounds miss on +3 sigma parts**
+  and verification refused them; a third round fixes it, 10 codes of bow is fine with two.
+  Fix: an intercept-DAC INL budget of about 10 codes for the OTA, or round 3 (a parameter).
+- **Listed miss (pytest, xfail):** at twice the design g (0.6 dB raw at -5 dBm), the best fit
+  leaves +-0.30 dB, above the budget's 0.20 dB compression row; the per-level sums still hold.
