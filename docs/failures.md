@@ -32,6 +32,28 @@ them; "core bench" is the driver and squarer alone with ideal bias currents and 
   pair source 0.27 V: least margin +25 mV at tt, still short of the 50 mV row. Open
   (signoff/pending): balancing the driver at RF is the fix at the cause.
 
+### Whole detector (integration at tt)
+
+- **-25 and -30 dBm read zero after trim.** cw at tt (signoff sim, first full run): law_m25
+  -43.6 dB, law_m30 -71.6 dB, while -20 to -5 dBm were within 0.2 dB. Cause, from a 3 us run of
+  the same reading with the root's nodes saved: at the trimmed codes with no input, i_sig is a
+  little negative, the root's loop leaves regulation and its integrating node va runs to vdd
+  (1.16 V); at -25 dBm, 57 nA then takes about 1.8 us to slew va back through the Miller
+  capacitor, and the reading window (1.0 to 1.5 us) sees zero. Fix: an anti-windup clamp on va
+  in botrms_sqrt (a replica of Mg sets where it stops); unit bench: 0.93 us to 0.1 dB after the
+  step instead of 1.36 us, upper range unchanged.
+- **Settled, -25 dBm still read -1.17 dB.** The same 3 us run settled at 43.8 mV: an ms offset of
+  -0.24 u at the bottom of the range where the two-point fit said -0.07 u. Cause: the root reads
+  low at its lowest currents once fitted through -20 and -10 dBm (its unit bench: -0.41 dB at
+  50 nA), so the fit's intercept is optimistic by about 0.17 u. Fix: the routine aims the fitted
+  intercept at +B_AIM_U = 0.17 u and judges the law with that deficit (trim(b_aim_u=...),
+  law.B_AIM_U), a design constant like g; the fix at the cause is the root's low-current law.
+- **The trim's curvature placeholder over-corrected the low end.** With stand-ins for the OTA,
+  root and DAC, -30 dBm read -0.97 dB after trim. Cause: G_CURV = 4.2 (the budget edge) against
+  a core compressing about half that, so the fit made a positive intercept and the trim
+  removed it. Fix: G_CURV from the transistors at tt (4.4 /V^2, whole chain at slope 32,
+  intercept 512).
+
 ### Benches
 
 - **Gear at 20-40 ps read the ms 7-25 % low.** Core bench at 5, 10, 20, 40 ps: the mean of
