@@ -69,7 +69,7 @@ def main():
     bench.figure("fit_s", s)
     bench.figure("fit_b_u", b / law.U_LINE)
     bench.figure("fit_g", g)
-    bench.figure("seconds_per_reading", t_levels * bench.jobs() / len(LEVELS))
+    bench.figure("seconds_per_trim_reading", t_trim / n_trim)
 
     # plot
     import matplotlib
@@ -107,8 +107,9 @@ def main():
         f" intercept {result.icpt} ({n_trim} trim transients). Fit (scipy, -25 to -5 dBm):"
         f" S = {s:.4f} V/V, b = {b / law.U_LINE:+.3f} u, g = {g:.3f} /V^2. Each level is one"
         f" {bench.T_READ * 1e6:g} us transient read over its last {bench.T_MEAN * 1e6:g} us;"
-        f" {len(LEVELS)} levels took {t_levels:.0f} s on {bench.jobs()} workers"
-        f" (about {t_levels * bench.jobs() / len(LEVELS):.0f} s of one core a transient), the trim {t_trim:.0f} s.",
+        f" the trim's readings ran one at a time, {t_trim / n_trim:.0f} s each (the cost of one"
+        f" reading alone); the {len(LEVELS)} levels ran {min(bench.jobs(), len(LEVELS))} at once and"
+        f" took {t_levels:.0f} s.",
         "",
         *rows,
         MARK_END])

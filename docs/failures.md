@@ -54,6 +54,23 @@ them; "core bench" is the driver and squarer alone with ideal bias currents and 
   removed it. Fix: G_CURV from the transistors at tt (4.4 /V^2, whole chain at slope 32,
   intercept 512).
 
+### First look at the other corners (not designed for yet)
+
+The blocks are sized at tt only; these come from the first whole `signoff run` (`.ci/run` on a
+clean clone of commit a4cf3a3, 2026-12-22), read from the trim readings in its cw folders.
+Each is open for the corners issue; none is fixed here.
+
+- **ss_cold: the trim refuses the part (slope code 240 out of range).** Round 1 at slope 32 gave
+  S = 2.77 V/V from the -20/-10 dBm pair; round 2 at slope 85 gave S = 2.60 V/V, lower, not
+  higher. The intercept read +76 u at round 1's pre-offset code 1012 (two-point fit without g;
+  +38 u at tt). Cause not isolated yet: a larger i_ref that lowers the output at 1.08 V, -40 C
+  points at the root stage's headroom; its unit bench at ss_cold is the next run. Fix: open.
+- **ss_hot: the trim refuses the measured intercept sensitivity.** 0.148 u a code measured
+  between codes 1012 and 681, against 0.115 u a code estimated from S = 3.1 V/V; the offset at
+  code 1012 read +82 u (two-point fit without g). Cause not isolated yet: the intercept DAC's
+  step in u moves with the corner more than the estimate from S allows (second review, case 2),
+  and the systematic offset moves too. Fix: open.
+
 ### Benches
 
 - **Gear at 20-40 ps read the ms 7-25 % low.** Core bench at 5, 10, 20, 40 ps: the mean of

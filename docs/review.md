@@ -18,4 +18,4 @@ of `tests/`; the figures quoted come from the runs named in README's results tab
 | DR9 | CI time | one 1.5 us reading and one 3 us transient measured at tt; runs x cost / 8 in README; CI's own duration | measured (README) |
 | DR10 | signoff drops a row when one sample gives no value | TrimError carries a one-line `reason` not starting with "Error" (`tests/test_trim.py::test_a_refusal_carries_what_was_read` and the refusal cases); the planted fault that pushes a sample out of range comes with the model bench | routine side done; the model bench and its fault pending |
 | R2.1 | Round 2 can clip the -20 dBm reading (sensitivity from S 6 % off) and ship a part reading zero at -25 dBm | round 1 measures the intercept sensitivity from a second -20 dBm reading; verification after the last code change (`botrms/trim.py`); `tests/test_trim.py::test_case1_*`, `test_verify_refuses_*`; cw verifies at tt | fixed (held for the plan: with the estimate from S alone the synthetic case clips, `test_case1_the_estimate_from_s_alone_would_clip_round_2`) |
-| R2.2 | 10 intercept bits cannot give both the 0.1 u step at ss_hot and the +-(systematic + 4 sigma) range at ss_cold when u(ss_cold)/u(ss_hot) > 1.28 | rule written into `cells/botrms_ota.spice` and `docs/design.md`: systematic + 4 sigma <= 51 u(ss_hot) at every corner, the quad sized to it before layout; checked by the model bench's offsets and the corner u's | still open (signoff/pending): needs u at every corner and the offset spread (next issue); at tt the DAC reaches +-35 u(tt) |
+| R2.2 | 10 intercept bits cannot give both the 0.1 u step at ss_hot and the +-(systematic + 4 sigma) range at ss_cold when u(ss_cold)/u(ss_hot) > 1.28 | rule written into `cells/botrms_ota.spice` and `docs/design.md`: systematic + 4 sigma <= 51 u(ss_hot) at every corner, the quad sized to it before layout; checked by the model bench's offsets and the corner u's | still open (signoff/pending): needs u at every corner and the offset spread (next issue); at tt the DAC reaches +-38.5 u(tt) with a 0.075 u step (K_IC measured at tt) |
