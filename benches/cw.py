@@ -1,22 +1,29 @@
 """cw: the production trim at this corner, then every level at the final codes.
 
-Specification, Conditions (After trim): the codes come from the production routine run on this
-bench's own CW readings at -20 and -10 dBm (two rounds, round 1 with a second -20 dBm reading for
-the intercept sensitivity); then -30, -25, -20, -15, -10 and -5 dBm are read again at the final
-codes, one transient each (design review DR3: the law figures use only these), and the routine
-verifies its codes on the -20 and -10 dBm readings among them (second review, case 1).
+The codes come from the production routine run on this bench's own CW readings at -20 and
+-10 dBm (two rounds); then -30, -25, -20, -15, -10 and -5 dBm are read again at the final codes,
+side by side, and the routine verifies its codes on the -20 and -10 dBm readings among them.
+Each reading is a 1.0 us transient from rest, read over its last 0.1 us and settled to 0.01 dB
+against the window 0.2 us earlier; an unsettled level gives no value for its figure.
 
-Figures: law_m30_db, law_m25_db, law_m20_db, law_m15_db, law_m10_db, law_m5_db, the codes,
-icpt_untrimmed_db (b at the power-on codes, from the rounds and the measured sensitivity) and
-icpt_trimmed_db. agree_db needs the model, which is not built yet (signoff/pending).
+Figures: law_m30_db .. law_m5_db, the codes, icpt_untrimmed_db and icpt_trimmed_db.
 Exit 1 when a simulation fails; a part the routine refuses prints 'trim refused: ...'.
 """
+import os
 import sys
 
-sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.dirname(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from botrms import bench, law, trim  # noqa: E402
 
 LEVELS = (-30, -25, -20, -15, -10, -5)
+
+
+def read_level(p, slope, icpt):
+    try:
+        return bench.read_cw(p, slope, icpt, tag="final_")
+    except bench.Unsettled as err:
+        bench.unsettled(err)
+        return None
 
 
 def main():
@@ -25,17 +32,23 @@ def main():
     except trim.TrimError as err:
         bench.refused(err)
         return 0
-    volts = bench.parallel(lambda p: bench.read_cw(p, result.slope, result.icpt, tag="final_"), LEVELS)
-    read = dict(zip(LEVELS, volts))
+    except bench.Unsettled as err:
+        bench.unsettled(err)
+        return 0
+    read = dict(zip(LEVELS, bench.parallel(lambda p: read_level(p, result.slope, result.icpt), LEVELS)))
     for p in LEVELS:
-        bench.figure(f"out_m{-p}_v", read[p])
-        bench.figure(f"law_m{-p}_db", float(law.law_error_db(read[p], p)))
+        if read[p] is not None:
+            bench.figure(f"out_m{-p}_v", read[p])
+            bench.figure(f"law_m{-p}_db", float(law.law_error_db(read[p], p)))
     try:
         bench.figure("icpt_untrimmed_db", result.icpt_untrimmed_db)
     except ValueError as err:
         print(f"untrimmed intercept: {err}", flush=True)
+    if read[-20] is None or read[-10] is None:
+        print("verification: no settled reading at -20 or -10 dBm", flush=True)
+        return 0
     try:
-        trim.verify(result, read[-20], read[-10])
+        trim.verify(result, read[-20], read[-10], law.ceiling(bench.vdd()))
         bench.figure("icpt_trimmed_db", result.icpt_trimmed_db)
     except trim.TrimError as err:
         bench.refused(err)

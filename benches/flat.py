@@ -1,23 +1,28 @@
-"""flat: response at 1 GHz against 2.4 GHz at -15 dBm, same trimmed codes.
+"""flat: response at 1 GHz against 2.4 GHz at -15 dBm, same codes.
 
-Codes: the production routine on this bench's own CW transients at 2.4 GHz (the model's composed
-sweeps are not built yet). Figure: delta_db = 20 log10(out(1 GHz) / out(2.4 GHz)).
+Codes: round 1 of the production routine on this bench's own CW transients at 2.4 GHz. Both
+readings are 1.0 us transients read over their last 0.1 us (100 cycles at 1 GHz), settled.
+Figure: delta_db = 20 log10(out(1 GHz) / out(2.4 GHz)).
 """
 import math
+import os
 import sys
 
-sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.dirname(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from botrms import bench, trim  # noqa: E402
 
 
 def main():
     try:
-        result = bench.trim_from_cw("flat")
+        result = bench.trim_from_cw("flat", rounds=1)
+        v1, v2 = bench.parallel(lambda f: bench.read_cw(-15, result.slope, result.icpt, f=f, tag="flat_"),
+                                (1e9, 2.4e9))
     except trim.TrimError as err:
         bench.refused(err)
         return 0
-    f1, f2 = 1e9, 2.4e9
-    v1, v2 = bench.parallel(lambda f: bench.read_cw(-15, result.slope, result.icpt, f=f, tag="flat_"), (f1, f2))
+    except bench.Unsettled as err:
+        bench.unsettled(err)
+        return 0
     bench.figure("out_1g_v", v1)
     bench.figure("out_2g4_v", v2)
     bench.figure("delta_db", 20 * math.log10(v1 / v2))

@@ -1,24 +1,27 @@
-"""step: settling after a 10 dB step up (-20 -> -10 dBm) and back, trimmed codes.
+"""step: settling after a 10 dB step up (-20 -> -10 dBm) and back, at round 1's codes.
 
-Specification, Conditions (Settling): one transient, -20 dBm from 0 to 2.5 us, -10 dBm to
-5.5 us, -20 dBm to 8.5 us (the carrier's amplitude steps, its phase runs on). The final value of
-each step is the mean of out over its last 0.5 us; the settling time is the last time after the
-step at which out is more than 0.5 dB from it. Codes: the production routine on this bench's own
-CW transients. Figures: up_us, down_us.
+One transient: -20 dBm from 0 to 1.0 us (as long as a CW reading), -10 dBm to 2.5 us, -20 dBm to
+4.0 us; the carrier's amplitude steps, its phase runs on. The final value of each step is the
+mean of out over its last 0.5 us; the settling time is the last time after the step at which
+out is more than 0.5 dB from it, and no value where out leaves the band inside that window.
+Codes: round 1 of the production routine on this bench's own CW transients.
+Figures: up_us, down_us.
 """
 import math
+import os
 import pathlib
 import sys
 
-sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.dirname(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
-from botrms import bench, trim  # noqa: E402
+from botrms import bench, measure, trim  # noqa: E402
 
-T_UP, T_DOWN, T_END = 2.5e-6, 5.5e-6, 8.5e-6
+T_UP, T_DOWN, T_END = 1.0e-6, 2.5e-6, 4.0e-6
 F = 2.4e9
 BAND_DB = 0.5
-T_PRINT = 1e-9       # s: the grid out is written on for the settling search (means use every step)
+FINAL_WINDOW = 0.5e-6
+T_PRINT = 1e-9       # s: the grid out is written on for the settling search
 
 
 def envelope_source():
@@ -31,21 +34,14 @@ def envelope_source():
             f"Bsrc src0 0 V = v(env) * sin(2 * 3.14159265358979 * {F:.9g} * time)")
 
 
-def settle(t, v, t_step, t_end):
-    """Last time after t_step at which v is more than BAND_DB from its mean over the last 0.5 us."""
-    final = v[(t >= t_end - 0.5e-6) & (t <= t_end)].mean()
-    window = (t > t_step) & (t <= t_end)
-    out_of_band = np.abs(20 * np.log10(np.maximum(v[window], 1e-12) / final)) > BAND_DB
-    if not out_of_band.any():
-        return 0.0, final
-    return float(t[window][out_of_band][-1] - t_step), final
-
-
 def main():
     try:
-        result = bench.trim_from_cw("step")
+        result = bench.trim_from_cw("step", rounds=1)
     except trim.TrimError as err:
         bench.refused(err)
+        return 0
+    except bench.Unsettled as err:
+        bench.unsettled(err)
         return 0
     measures = ("linearize v(out)\n"
                 "wrdata out.txt v(out)\n"
@@ -58,12 +54,14 @@ def main():
     if "done" not in values or not data.exists():
         raise bench.BenchError(f"{name}: the waveform of out was not written")
     t, v = np.loadtxt(data, usecols=(0, 1), unpack=True)
-    up, final_up = settle(t, v, T_UP, T_DOWN)
-    down, final_down = settle(t, v, T_DOWN, T_END)
-    bench.figure("final_m10_v", final_up)
-    bench.figure("final_m20_v", final_down)
-    bench.figure("up_us", up * 1e6)
-    bench.figure("down_us", down * 1e6)
+    for label, t0, t1 in (("up", T_UP, T_DOWN), ("down", T_DOWN, T_END)):
+        try:
+            settle, final = measure.settle_time(t, v, t0, t1, BAND_DB, FINAL_WINDOW)
+        except measure.NoValue as err:
+            print(f"step {label}: no value, {err}", flush=True)
+            continue
+        bench.figure(f"final_{label}_v", final)
+        bench.figure(f"{label}_us", settle * 1e6)
     return 0
 
 

@@ -1,31 +1,33 @@
 """Transient readings of the whole detector, for the command benches (cw, flat, step, two_tone)
 and the main job (the CW sweep).
 
-A reading follows the Specification, section Conditions of every bench: an ideal source with
+A reading follows the specification (Conditions of every bench, Reading): an ideal source with
 50 ohm drives the tap node, which 50 ohm terminates; 20 uA into ibias; out into 2 pF; codes at
-vdd or 0 V; the mean of v(out) over the last 0.5 us of a transient that starts with the RF on
-at its level and lasts T_READ (at least 6 averaging time constants, at most 3 us).
+vdd or 0 V. The transient starts with the RF on from the operating point without RF and lasts
+T_READ; the reading is the mean of v(out) over its last T_MEAN, and it counts only when the mean
+over an equal window that ends SETTLE_GAP earlier is within SETTLED_DB of it.
 
 Under signoff, a command bench gets the corner's models in $SIGNOFF_HEADER, the leaf cells in
-$SIGNOFF_NETLIST, a run folder in $SIGNOFF_DIR and ngspice's start-up file (OSDI, one thread)
-through SPICE_USERINIT_DIR; the top cell comes from cells/botrmsprobe.spice. Each reading runs
-in a folder of its own; BOTRMS_JOBS readings run at once (1 under signoff, which already runs
-benches and corners side by side on every core).
+$SIGNOFF_NETLIST, a run folder in $SIGNOFF_DIR and ngspice's start-up file through
+SPICE_USERINIT_DIR; the top cell comes from cells/botrmsprobe.spice. Each reading runs in a
+folder of its own, and the readings of one round run side by side.
 """
 import concurrent.futures as cf
 import math
 import os
 import pathlib
-import re
-import subprocess
+
+from botrms import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "botrmsprobe.spice"
 
-T_READ = 1.5e-6      # s: one CW reading; 7.5 tau of the 200 ns averaging (the OTA's RC)
-T_MEAN = 0.5e-6      # s: the reading is the mean over the last T_MEAN
+T_READ = 1.0e-6      # s: one CW reading from rest; the averaging's 120 ns (ss_hot) needs 6 tau + root
+T_MEAN = 0.1e-6      # s: 240 cycles at 2.4 GHz, 100 at 1 GHz
+SETTLE_GAP = 0.2e-6  # s: the earlier window ends this much before the reading's
+SETTLED_DB = 0.01    # dB: the two windows' largest difference for a settled reading
 T_STEP = 25e-12      # s: trapezoidal, 17 points a 2.4 GHz cycle: the ms mean ~0.9 % low at 2.4 GHz
-                     # (quadratic from 0.6 % at 20 ps, 3.1 % at 40 ps; <0.05 % at 1 GHz), 20 % cheaper
+                     # (quadratic from 0.6 % at 20 ps, 3.1 % at 40 ps; <0.05 % at 1 GHz)
 C_LOAD = 2e-12       # F: the ADC's sample capacitor on out
 R_LINE = 50.0
 SLOPE_BITS, ICPT_BITS = 7, 10
@@ -33,6 +35,10 @@ SLOPE_BITS, ICPT_BITS = 7, 10
 
 class BenchError(RuntimeError):
     """A simulation failed or its measure gave no number."""
+
+
+class Unsettled(Exception):
+    """A reading whose two windows differ by more than SETTLED_DB: it gives no value."""
 
 
 def vrms(p_dbm):
@@ -100,61 +106,51 @@ run
 """
 
 
-_NUM = re.compile(r"^RESULT (\w+) (\S+)$")
-
-
 def run(text, name):
     """Run one deck in its own folder under $SIGNOFF_DIR; return {name: value} of its RESULT lines."""
-    _, _, workdir = _env()
-    folder = workdir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
-    errors = [l.strip() for l in log.splitlines()
-              if re.match(r"\s*(error|fatal)\b", l, re.I) or "Timestep too small" in l
-              or "simulation(s) aborted" in l]
-    if proc.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {folder} (exit {proc.returncode}): {errors[:2]}")
-    values = {}
-    for line in log.splitlines():
-        m = _NUM.match(line.strip())
-        if m:
-            try:
-                values[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise BenchError(f"{folder}: measure {m.group(1)} gave {m.group(2)!r}, not a number")
-    return values
+    folder = _env()[2] / name
+    try:
+        log = spice.run(text, folder, name="run", own_init=False)
+        return spice.results(log, folder)
+    except spice.SimError as err:
+        raise BenchError(str(err)) from None
 
 
-def _mean_out(tstop, t_mean=T_MEAN, name="vout"):
-    return (f"meas tran {name} avg v(out) from={tstop - t_mean:.6g} to={tstop:.6g}\n"
-            f"echo \"RESULT {name} $&{name}\"")
+def window_means(tstop, t_mean=T_MEAN):
+    """Measures of the mean of out over the last t_mean and over the window SETTLE_GAP earlier."""
+    late, early = tstop - t_mean, tstop - t_mean - SETTLE_GAP
+    return (f"meas tran vout avg v(out) from={late:.6g} to={tstop:.6g}\n"
+            f"meas tran vearly avg v(out) from={early:.6g} to={early + t_mean:.6g}\n"
+            "echo \"RESULT vout $&vout\"\n"
+            "echo \"RESULT vearly $&vearly\"")
 
 
-def read_cw(p_dbm, slope, icpt, f=2.4e9, tstop=T_READ, tag=""):
-    """Mean out (V) of one CW transient at p_dbm on the line."""
-    text = deck(f"cw reading {p_dbm} dBm {f / 1e9:g} GHz sl {slope} ic {icpt}", slope, icpt,
-                line_source([(p_dbm, f)]), tstop, _mean_out(tstop))
-    name = f"{tag}cw_{p_dbm:+.1f}dBm_{f / 1e9:g}GHz_sl{slope}_ic{icpt}"
-    v = run(text, name).get("vout")
-    if v is None:
+def settled(values, name):
+    """The reading's mean, or Unsettled when its windows differ by more than SETTLED_DB."""
+    v, early = values.get("vout"), values.get("vearly")
+    if v is None or early is None:
         raise BenchError(f"{name}: no mean of out was measured")
+    if v <= 0 or early <= 0:
+        return v                    # the routine refuses a reading that is not positive
+    drift = 20 * math.log10(v / early)
+    if abs(drift) > SETTLED_DB:
+        raise Unsettled(f"{name}: {drift:+.4f} dB between its windows, {v:.5g} V")
     return v
 
 
-def jobs():
-    return max(1, int(os.environ.get("BOTRMS_JOBS", "1")))
+def read_cw(p_dbm, slope, icpt, f=2.4e9, tstop=T_READ, t_mean=T_MEAN, tag=""):
+    """Mean out (V) of one settled CW transient at p_dbm on the line."""
+    text = deck(f"cw reading {p_dbm} dBm {f / 1e9:g} GHz sl {slope} ic {icpt}", slope, icpt,
+                line_source([(p_dbm, f)]), tstop, window_means(tstop, t_mean))
+    name = f"{tag}cw_{p_dbm:+.1f}dBm_{f / 1e9:g}GHz_sl{slope}_ic{icpt}"
+    return settled(run(text, name), name)
 
 
-def parallel(function, items):
-    """function(item) for each item, BOTRMS_JOBS at a time, results in order."""
+def parallel(function, items, jobs=None):
+    """function(item) for each item, side by side (jobs at a time, all by default), in order."""
     items = list(items)
-    if jobs() == 1:
-        return [function(i) for i in items]
-    with cf.ThreadPoolExecutor(jobs()) as pool:
+    jobs = min(len(items), jobs or len(items)) or 1
+    with cf.ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(function, items))
 
 
@@ -167,34 +163,36 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER", "unknown")
 
 
-def trim_from_cw(bench_name):
+def vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def trim_from_cw(bench_name, rounds=2):
     """The production routine on this bench's own CW transients at its corner (no shared results).
 
-    Returns the TrimResult, unverified: the caller reads -20 and -10 dBm at the final codes among
-    its own readings and passes them to trim.verify. Prints the codes and the fits as figures."""
-    from botrms import trim
-    part = f"{bench_name}@{corner()}"
-    result = trim.trim(lambda p, n, ic: read_cw(p, n, ic, tag="trim_"), part=part, verify=False,
-                       b_aim_u=_b_aim_u())
+    rounds=2 returns the TrimResult unverified: the caller reads -20 and -10 dBm at the final codes
+    among its own readings and passes them to trim.verify. rounds=1 gives round 1's codes (the
+    flat, step and two_tone benches). Prints the codes and the fits as figures."""
+    from botrms import law, trim
+    result = trim.trim(None, part=f"{bench_name}@{corner()}", verify=False, rounds=rounds,
+                       b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()),
+                       read_many=lambda reqs: parallel(lambda r: read_cw(*r, tag="trim_"), reqs))
     figure("slope_code", result.slope)
     figure("icpt_code", result.icpt)
     for r in result.rounds:
         figure(f"{r.name}_s", r.s)
         figure(f"{r.name}_b_u", r.b_u)
-    figure("icpt_sens_u_per_code", result.sens_meas / _u_line())
+    figure("icpt_sens_u_per_code", result.sens_meas / law.U_LINE)
+    figure("icpt_sens_est_u_per_code", result.sens_est / law.U_LINE)
+    figure("k_ic_meas", result.k_ic_meas)
     return result
 
 
-def _b_aim_u():
-    from botrms import law
-    return law.B_AIM_U
-
-
-def _u_line():
-    from botrms import law
-    return law.U_LINE
-
-
 def refused(err):
-    """A part the routine refused: one line that does not start with 'Error', and its partial fits."""
+    """A part the routine refused: one line that does not start with 'Error'."""
     print(f"trim refused: {err.reason} ({err.detail})", flush=True)
+
+
+def unsettled(err):
+    """A reading that did not settle: its figures give no value."""
+    print(f"reading unsettled, no value: {err}", flush=True)

@@ -8,9 +8,10 @@ Target law (specification):    out = S_NOM * Vrms,  S_NOM = 4.0 V/V
 Law error at P:                 e(P) = 20 log10(out / (S_NOM * Vrms(P)))  dB
 
 The chain squares, averages, then takes the root, so offsets add in the mean-square (ms) domain.
-The routine fits, with one curvature constant g for all parts (driver + squarer compression):
+The routine fits, with one curvature constant g for all parts (driver + squarer compression, on
+the RF term only, since the intercept DAC adds after the squarer):
 
-    out^2 = S^2 * (Vrms^2 + b) * (1 - g * Vrms^2)
+    out^2 = S^2 * (Vrms^2 * (1 - g * Vrms^2) + b)
 
 S is the slope (V/V), b the ms offset referred to the line (V^2 of Vrms^2). Knowing g, the trim
 aims at b = 0 and S = s_target(g), which centres the compression over -25 to -5 dBm. The unit of
@@ -31,9 +32,7 @@ signal current before the root, and i_ref multiplies everything after it, so one
 
 Since S(n)^2 goes as (21 + n), the step in b does not depend on the slope code. K_IC * 53 / S^2 is
 "the sensitivity estimated from S"; it is only an estimate because S does not reveal the V-to-I
-resistor and the root stage's gain separately (second review, case 1): trim.py measures it.
-
-Placeholders the lead sets from the transistor benches: G_CURV, K_IC, IC_PRE (each marked below).
+resistor and the root stage's gain separately: trim.py measures it.
 """
 import math
 
@@ -67,7 +66,7 @@ def law_error_db(out, p_dbm):
 
 # ---------------------------------------------------------------- fitted law with curvature
 
-# From the transistors at tt (issue 2): a fit of out^2 = S^2 (Vrms^2 + b)(1 - g Vrms^2) through
+# From the transistors at tt (first cut): a fit of out^2 = S^2 (Vrms^2 + b)(1 - g Vrms^2) through
 # transient readings at -25, -20, -15, -10 and -5 dBm of the whole detector at slope 32 and
 # intercept 512 (b = +0.87 u, near the trimmed state) gave g = 4.41 /V^2: 0.32 dB of reading at
 # -5 dBm, driver and squarer compression plus the root's exponent error (at a +20 u offset the
@@ -78,7 +77,7 @@ G_CURV = 4.4                        # 1/V^2
 
 
 # The root stage reads low at the bottom of its range once the law is fitted through -20 and
-# -10 dBm: after trim at tt (issue 2) the -25 dBm reading, settled (3 us), gave an ms offset of
+# -10 dBm: after trim at tt (first cut) the -25 dBm reading, settled (3 us), gave an ms offset of
 # -0.24 u where the fit said -0.07 u; the root alone, fitted through 0.16 and 1.6 uA, reads
 # -0.41 dB at 50 nA (its unit bench). The production routine aims the fitted intercept at
 # +B_AIM_U so that the bottom of the range lands near zero offset (trim(b_aim_u=B_AIM_U)).
@@ -86,9 +85,9 @@ B_AIM_U = 0.17                      # u
 
 
 def law_out(p_dbm, s, b, g=G_CURV):
-    """out = sqrt(S^2 (Vrms^2 + b)(1 - g Vrms^2)), zero where the ms argument is not positive."""
+    """out = sqrt(S^2 (Vrms^2 (1 - g Vrms^2) + b)), zero where the ms argument is not positive."""
     x = vrms(p_dbm) ** 2
-    ms = s * s * (x + b) * (1.0 - g * x)
+    ms = s * s * (x * (1.0 - g * x) + b)
     out = np.sqrt(np.maximum(ms, 0.0))
     return float(out) if np.ndim(out) == 0 else out
 
@@ -104,21 +103,24 @@ def s_target(g=G_CURV):
     return S_NOM / (c25 * c5) ** 0.25
 
 
-def fit_two_point(v20, v10, g=G_CURV):
-    """(S, b) of out^2 = S^2 (Vrms^2 + b)(1 - g Vrms^2), exact through the -20 and -10 dBm readings.
+def compressed(x, g=G_CURV):
+    """The RF term of the law, Vrms^2 (1 - g Vrms^2)."""
+    return x * (1.0 - g * x)
 
-    With y = out^2 / (1 - g x) and x = Vrms^2, the law is the line y = S^2 (x + b):
-    S^2 = (y10 - y20) / (x10 - x20),  b = y20 / S^2 - x20.
+
+def fit_two_point(v20, v10, g=G_CURV):
+    """(S, b) of out^2 = S^2 (Vrms^2 (1 - g Vrms^2) + b), exact through the -20 and -10 dBm readings.
+
+    With c = Vrms^2 (1 - g Vrms^2) the law is the line out^2 = S^2 (c + b):
+    S^2 = (V10^2 - V20^2) / (c10 - c20),  b = V20^2 / S^2 - c20.
     """
-    x20, x10 = (float(vrms(p)) ** 2 for p in TRIM_LEVELS_DBM)
-    c20, c10 = 1.0 - g * x20, 1.0 - g * x10
-    if c10 <= 0 or c20 <= 0:
-        raise ValueError(f"curvature g = {g} /V^2 leaves no signal at -10 dBm (1 - g Vrms^2 <= 0)")
-    y20, y10 = v20 * v20 / c20, v10 * v10 / c10
-    if not y10 > y20:
-        raise ValueError(f"fit needs V10 > V20 after the curvature, got V20 = {v20} V, V10 = {v10} V")
-    s2 = (y10 - y20) / (x10 - x20)
-    return math.sqrt(s2), y20 / s2 - x20
+    c20, c10 = (compressed(float(vrms(p)) ** 2, g) for p in TRIM_LEVELS_DBM)
+    if not c10 > c20 > 0:
+        raise ValueError(f"curvature g = {g} /V^2 leaves no signal growth from -20 to -10 dBm")
+    if not v10 > v20:
+        raise ValueError(f"fit needs V10 > V20, got V20 = {v20} V, V10 = {v10} V")
+    s2 = (v10 * v10 - v20 * v20) / (c10 - c20)
+    return math.sqrt(s2), v20 * v20 / s2 - c20
 
 
 def intercept_error_db(b):
@@ -171,12 +173,15 @@ ICPT_MID = 512                      # offset binary: 512 adds no offset
 ICPT_CODES = range(0, 1024)         # ic[9:0]
 ICPT_POWER_ON = ICPT_MID
 
-# out^2 per intercept code per unit of (21 + n), V^2. Design value from docs/design.md (out = 0.5 V
-# at i_sig = 5 uA at slope code 32, one code 4 nA): 0.25 / (53 * 5e-6) * 4e-9 = 3.77e-6 V^2.
-# Measured on the transistors at tt (issue 2): -20 dBm at slope 32, intercept 512 and 762 moved
-# out^2 by 1.905e-4 V^2 a code, K_IC = 3.59e-6 V^2 (0.074 u a code at S = 4, +-38 u over the range).
-# The routine measures the sensitivity itself (round 1); K_IC is the estimate it is checked against.
+# out^2 per intercept code per unit of (21 + n), V^2. Design value (out = 0.5 V at i_sig = 5 uA at
+# slope code 32, one code 4 nA): 0.25 / (53 * 5e-6) * 4e-9 = 3.77e-6 V^2. The first cut measured
+# 3.59e-6 at tt (0.074 u a code at S = 4). The routine measures the sensitivity itself in round 1;
+# K_IC only gives the estimate printed beside it.
 K_IC = 3.59e-6
+
+# The measured K_IC must fall in this band or the part is refused. It is set from the spread
+# measured over the five corners (the cw bench prints k_ic_meas), with room for mismatch.
+K_IC_BAND = (1.5e-6, 9.0e-6)
 
 
 def icpt_step_b(s, n=SLOPE_POWER_ON, k_ic=K_IC):
@@ -184,42 +189,25 @@ def icpt_step_b(s, n=SLOPE_POWER_ON, k_ic=K_IC):
     return k_ic * (SLOPE_OFFSET + n) / (s * s)
 
 
-# PLACEHOLDER, to be set by the lead from the model bench's systematic offset and sigma at ss_cold
-# (design review DR1): round 1's pre-offset in codes, about +(systematic + 4 sigma). 500 codes add
-# 39.5 u at S = 4 with K_IC above: 4 sigma of 10 u, no systematic part. It must stay below 511 so
-# that the routine can step up from 512 + IC_PRE for its sensitivity reading.
-IC_PRE = 500
+# ---------------------------------------------------------------- round 1
+
+# Round 1 reads at intercept 512 + IC_PRE, a positive pre-offset of about systematic + 4 sigma,
+# so that every part reads well above zero at -20 dBm, and at a low slope code, so that its
+# largest reading (-10 dBm at the highest S and offset) stays R1_HEADROOM_V under out's ceiling.
+# Its sensitivity reading is -20 dBm at IC_SENS_STEP codes above, which only adds offset.
+IC_PRE = 447
+IC_SENS_STEP = 64
+R1_SLOPE = 12
 OFFSET_SIGMA_U = 10.0               # ms offset sigma budget (architecture, Budgets), in u
 
-assert 0 < IC_PRE < ICPT_CODES[-1] - ICPT_MID
+# out's ceiling is vdd - CEILING_DROP_V. A reading within CEILING_TOL_V of it can't be right.
+CEILING_DROP_V = 0.3
+CEILING_TOL_V = 0.02
+R1_HEADROOM_V = 0.1
 
 
-# ---------------------------------------------------------------- a synthetic part
+def ceiling(vdd):
+    return vdd - CEILING_DROP_V
 
-class SyntheticPart:
-    """A part that follows the fitted law exactly, with a root stage that clips at a floor.
 
-        S(n)  = s32 * sqrt((21 + n) / 53)
-        delta = k_ic * 53 / s32^2                      (b per intercept code, the part's own)
-        out   = sqrt(max(floor, S(n)^2 (Vrms^2 + b + (ic - 512) delta)(1 - g Vrms^2)))
-
-    b_u is the ms offset in u; k_ic the part's own out^2 per code per (21 + n), which may differ
-    from the design constant K_IC; floor (V^2) is what the root stage gives when its input current
-    is at or below zero (0 makes a clipped reading read 0 V).
-    """
-
-    def __init__(self, s32=S_NOM, b_u=0.0, k_ic=K_IC, g=G_CURV, floor=(2e-3) ** 2):
-        self.s32, self.b, self.k_ic, self.g, self.floor = s32, b_u * U_LINE, k_ic, g, floor
-        self.delta = k_ic * (SLOPE_OFFSET + SLOPE_POWER_ON) / (s32 * s32)
-
-    def s(self, n):
-        return self.s32 * slope_gain(n)
-
-    def read(self, p_dbm, slope_code, icpt_code):
-        x = float(vrms(p_dbm)) ** 2
-        ms = self.s(slope_code) ** 2 * (x + self.b + (icpt_code - ICPT_MID) * self.delta) * (1 - self.g * x)
-        return math.sqrt(max(self.floor, ms))
-
-    def b_at(self, icpt_code):
-        """The part's ms offset (V^2) at an intercept code."""
-        return self.b + (icpt_code - ICPT_MID) * self.delta
+assert 0 < IC_PRE and ICPT_MID + IC_PRE + IC_SENS_STEP <= ICPT_CODES[-1]

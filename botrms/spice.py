@@ -1,9 +1,12 @@
-"""Small helpers to run ngspice in batch mode, one thread a run, from the project's scripts.
+"""One way to run ngspice from the project's Python: batch mode, one thread, a folder a run.
 
-The kit's models are loaded the way IHP's own .spiceinit does (OSDI PSP 103.6 and r3_cmc).
+Under signoff the models and the start-up file come from $SIGNOFF_HEADER and
+SPICE_USERINIT_DIR; outside it (the gm/ID sweeps) the kit's models are loaded the way IHP's own
+.spiceinit does, from a .spiceinit written beside the deck.
 """
 import os
 import pathlib
+import re
 import subprocess
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -17,8 +20,15 @@ osdi '{KIT}/osdi/psp103_nqs.osdi'
 osdi '{KIT}/osdi/r3_cmc.osdi'
 """
 
-# process corner -> .lib section names of the kit
+_RESULT = re.compile(r"^RESULT (\w+) (\S+)$")
+
+
+class SimError(RuntimeError):
+    """ngspice failed, printed an error, or a measure gave no number."""
+
+
 def corner_libs(process="tt", res="typ", cap="typ"):
+    """The kit's .lib sections for one process corner."""
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerRES.lib res_{res}",
@@ -26,25 +36,39 @@ def corner_libs(process="tt", res="typ", cap="typ"):
     ])
 
 
-class SimError(RuntimeError):
-    """ngspice failed or printed an error."""
+def run(deck_text, workdir, name="run", own_init=True):
+    """Write deck_text to workdir/name.sp, run ngspice -b there, return the log text.
 
-
-def run(deck_text, workdir, name="run", timeout_s=None):
-    """Write deck_text to workdir/name.sp beside a .spiceinit, run ngspice -b, return the log text.
-
-    Raises SimError when ngspice exits non-zero or its log holds an error line.
+    own_init writes the kit's .spiceinit beside the deck (signoff supplies its own). Raises
+    SimError when ngspice exits non-zero, or its log holds an error, a time step too small or an
+    aborted simulation.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    if own_init:
+        (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                          text=True, timeout=timeout_s)
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
-    bad = [l for l in log.splitlines() if l.lstrip().lower().startswith("error")]
+    bad = [l.strip() for l in log.splitlines()
+           if re.match(r"\s*(error|fatal)\b", l, re.I) or "Timestep too small" in l
+           or "simulation(s) aborted" in l]
     if proc.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad[:3]}")
     return log
+
+
+def results(log, where):
+    """{name: value} of the log's 'RESULT name value' lines; a value that is no number raises."""
+    values = {}
+    for line in log.splitlines():
+        m = _RESULT.match(line.strip())
+        if m:
+            try:
+                values[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise SimError(f"{where}: measure {m.group(1)} gave {m.group(2)!r}, not a number") from None
+    return values

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from botrms import law
+from synthetic import SyntheticPart
 from botrms.law import (G_CURV, IC_PRE, ICPT_CODES, ICPT_MID, K_IC, S_NOM, SLOPE_CODES, U_LINE,
-                        SyntheticPart, fit_two_point, intercept_error_db, law_error_db, law_out,
+                        fit_two_point, intercept_error_db, law_error_db, law_out,
                         vrms)
 
 
@@ -31,7 +32,7 @@ def test_law_error():
 
 
 @pytest.mark.parametrize("g", [0.0, G_CURV, 2 * G_CURV])
-@pytest.mark.parametrize("s, b_u", [(4.0, 0.0), (3.3, 25.0), (5.1, -2.5), (2.5, 80.0)])
+@pytest.mark.parametrize("s, b_u", [(4.0, 0.0), (3.3, 25.0), (5.1, -2.5), (2.5, 50.0), (2.5, 100.0)])
 def test_fit_two_point_is_exact_through_the_readings(g, s, b_u):
     v20, v10 = (law_out(p, s, b_u * U_LINE, g) for p in law.TRIM_LEVELS_DBM)
     s_fit, b_fit = fit_two_point(v20, v10, g)

@@ -1,13 +1,14 @@
 """The production trim routine on synthetic parts (architecture, section Trim; design review DR1,
 DR4, DR5; second review, case 1). The synthetic part follows the fitted law exactly, with a root
-stage that clips at a floor (botrms.law.SyntheticPart); offsets are in u = Vrms(-25 dBm)^2."""
+stage that clips at a floor (tests/synthetic.py); offsets are in u = Vrms(-25 dBm)^2."""
 import math
 
 import pytest
 
 from botrms import law
+from synthetic import SyntheticPart
 from botrms.law import (G_CURV, ICPT_CODES, ICPT_MID, K_IC, SLOPE_CODES, STEP_LEVELS_DBM, U_LINE,
-                        SyntheticPart, law_error_db, law_out)
+                        law_error_db, law_out)
 from botrms.trim import R1_AIM_U, X20, TrimError, trim, verify
 
 SIGMA_U = law.OFFSET_SIGMA_U                     # 10 u (architecture, Budgets)
@@ -151,7 +152,7 @@ def test_case1_sensitivity_off_the_estimate_from_s(k_off):
 def test_case1_the_estimate_from_s_alone_would_clip_round_2():
     """The hazard is real on this part: round 1 aimed with the estimate from S would put the
     -20 dBm reading of round 2 below the root stage's floor."""
-    part = SyntheticPart(b_u=3 * SIGMA_U, k_ic=1.06 * K_IC)
+    part = SyntheticPart(b_u=4 * SIGMA_U, k_ic=1.06 * K_IC)
     res = trim(part.read, part="case1")
     r1 = res.rounds[0]
     ic_est = round(r1.icpt - (r1.b - R1_AIM_U * U_LINE) / res.sens_est)
@@ -273,7 +274,7 @@ def test_a_refusal_carries_what_was_read():
     with pytest.raises(TrimError) as info:
         trim(lambda p, n, ic: 0.2, part="P9")
     assert info.value.part == "P9"
-    assert [r.p_dbm for r in info.value.result.readings] == [-20, -10]
+    assert [r.p_dbm for r in info.value.result.readings] == [-20, -10, -20]
 
 
 def test_b_aim_lands_the_fitted_intercept_where_it_is_aimed():
@@ -286,3 +287,71 @@ def test_b_aim_lands_the_fitted_intercept_where_it_is_aimed():
     assert res.b_final / U_LINE == pytest.approx(law.B_AIM_U, abs=0.1)
     low = law_out(-25, res.s_final, res.b_final - law.B_AIM_U * U_LINE, res.g)
     assert abs(law_error_db(low, -25)) < 0.3
+
+
+# ---------------------------------------------------------------- compression on the RF term only
+
+@pytest.mark.parametrize("b_r1_u", [0.3, 50.0, 100.0])
+def test_round_2_slope_from_its_own_s_on_a_compressed_part(b_r1_u):
+    """The fit carries g on the RF term only, so round 1's large offset biases neither S nor b:
+    round 2 lands on the nearest slope code and the law sits within the quantisation residues."""
+    k_ic = 2.4 * K_IC
+    part = SyntheticPart(s32=3.3, b_u=20.0, k_ic=k_ic, g=G_CURV)
+    ic_pre = round((b_r1_u - 20.0) / (part.delta / U_LINE)) if b_r1_u > 20 else 1
+    if b_r1_u < 20:
+        part = SyntheticPart(s32=3.3, b_u=b_r1_u - part.delta / U_LINE, k_ic=k_ic, g=G_CURV)
+    res = trim(part.read, part="dr24", ic_pre=ic_pre)
+    assert res.rounds[0].b_u == pytest.approx(b_r1_u, abs=0.2)
+    assert res.rounds[0].s == pytest.approx(part.s(law.R1_SLOPE), rel=1e-9)
+    assert res.rounds[1].s == pytest.approx(part.s(res.rounds[1].slope), rel=1e-9)
+    ideal = law.slope_code_for(part.s32, 32, law.s_target(G_CURV))
+    assert abs(res.slope - ideal) <= 1
+    # a coarse intercept DAC (0.18 u a code) leaves up to 0.37 dB at -25 dBm from half a step
+    assert max(abs(e) for e in law_errors(part, res)) <= 0.65
+
+
+# ---------------------------------------------------------------- out's ceiling
+
+def test_round_1_stays_under_the_ceiling_for_the_highest_part_at_low_supply():
+    """The highest S the slope DAC can still trim and +4 sigma of offset, at 1.08 V: round 1's
+    largest reading keeps R1_HEADROOM_V under out's ceiling."""
+    part = SyntheticPart(s32=law.s_target(G_CURV) / law.slope_gain(0), b_u=4 * SIGMA_U)
+    rec = Recorder(part.read)
+    try:
+        trim(rec, part="high", ceiling_v=law.ceiling(1.08), verify=False)
+    except TrimError as err:
+        assert "ceiling" not in err.reason          # refused later, for the intercept's reach
+    r1 = [part.read(*c) for c in rec.calls[:3]]
+    assert max(r1) <= law.ceiling(1.08) - law.R1_HEADROOM_V
+
+
+def test_a_reading_at_the_ceiling_is_refused():
+    part = SyntheticPart(s32=law.s_target(G_CURV) / law.slope_gain(0), b_u=4 * SIGMA_U,
+                         ceiling=0.40)
+    refusal(part.read, "at out's ceiling", ceiling_v=0.40)
+
+
+# ---------------------------------------------------------------- readings side by side
+
+def test_a_round_is_read_side_by_side_and_recorded_in_order():
+    part = SyntheticPart(b_u=-5.0)
+    batches = []
+
+    def many(requests):
+        batches.append(list(requests))
+        return [part.read(*r) for r in requests]
+
+    res = trim(None, part="many", read_many=many)
+    assert [len(b) for b in batches] == [3, 2, 2]
+    assert [r.step for r in res.readings] == ["r1", "r1", "sens", "r2", "r2", "verify", "verify"]
+    assert [(r.p_dbm, r.slope, r.icpt) for r in res.readings] == [c for b in batches for c in b]
+    assert res == trim(part.read, part="many")
+
+
+def test_round_1_codes_alone_land_near_the_two_round_codes():
+    part = SyntheticPart(b_u=7.0)
+    one = trim(part.read, part="one", rounds=1)
+    two = trim(part.read, part="two")
+    assert len(one.rounds) == 1 and not one.verified
+    assert abs(one.slope - two.slope) <= 1 and abs(one.icpt - two.icpt) <= 3
+    assert max(abs(e) for e in law_errors(part, one)) <= TOL_EXACT_DB

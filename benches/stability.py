@@ -1,0 +1,228 @@
+"""stability: loop gain of every feedback loop by double injection, whole detector, no RF.
+
+Each loop is broken at one gate lead in a copy of the leaf-cell netlist: the gate moves to a new
+net tied to its driving node by a 0 V source, and a current source feeds the driving node. Two
+.ac runs at the same operating point give Tv = -v(drive)/v(gate) (voltage injection) and
+Ti = -(1 + i(V))/i(V) (current injection); T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+The blocks are wired at the top level of the deck as in cells/botrmsprobe.spice, so that the
+V-to-I and root loops can be set over their range: a DC current between msn and msp (a bench
+stimulus standing in for the squarer's mean output) sets v_ms. The line is absent (the tap sees
+its 25 ohm), 20 uA into ibias, out into 2 pF, power-on codes unless a point says otherwise.
+
+Figures: pm_cmfb_deg, pm_fvf_deg (least of the followers), pm_vi_deg (least over v_ms from
+-50 mV to 0.5 V), pm_root_deg (least over i_sig from 50 nA to 25 uA or out's ceiling, slope
+codes 0 and 127), and for each loop the least gain margin and DC loop gain (gm_*_db, dc_*_db).
+A point with no 0 dB crossing, more than one, or a DC loop gain under 20 dB gives no value for
+its loop. Exit 1 when a simulation fails.
+"""
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import numpy as np  # noqa: E402
+
+from botrms import bench, law, measure  # noqa: E402
+
+# BREAK POINTS: loop -> [(label, cell, device, instance path of the cell at the deck's top)]
+BREAKS = {
+    "cmfb": [("cm", "botrms_drv", "XMc1", "xcore.xdrv")],
+    "fvf": [("sqr_p", "botrms_sqr", "XMfp", "xcore.xsqr"),
+            ("sqr_n", "botrms_sqr", "XMfn", "xcore.xsqr"),
+            ("root", "botrms_sqrt", "XMt", "xsqrt")],
+    "vi": [("vi", "botrms_ota", "XMo", "xota")],
+    "root": [("root", "botrms_sqrt", "XMg", "xsqrt")],
+}
+VI_POINTS_MV = (-50, 0, 100, 250, 400, 500)          # v_ms over the V-to-I's range
+ROOT_POINTS_NA = (50, 200, 1000, 5000, 12500, 25000)  # i_sig = v_ms / R_VI, 20 kohm
+R_VI = 20e3
+ROOT_CODES = (0, 127)
+MIN_DC_DB = 20.0
+F_START, F_STOP, PER_DECADE = 1.0, 2e10, 20
+
+
+def top_instances():
+    """The instance lines of cells/botrmsprobe.spice with its pins as the deck's nets (vss = 0)."""
+    text = bench.TOP.read_text()
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if line.lower().startswith(".subckt botrmsprobe"):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif inside and line and not line.startswith("*"):
+            lines.append(re.sub(r"\bvss\b", "0", line))
+    if not lines:
+        raise bench.BenchError(f"no instances of botrmsprobe in {bench.TOP}")
+    return "\n".join(lines)
+
+
+def broken_netlist(netlist, cell, device):
+    """The leaf netlist with one gate lead of `device` in `cell` split: returns (text, gate net)."""
+    out, inside, net = [], False, None
+    for line in netlist.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt "):
+            inside = low.split()[1] == cell.lower()
+        elif low.startswith(".ends"):
+            if inside and net is None:
+                raise bench.BenchError(f"no device {device} in {cell}")
+            if inside:
+                out += [f"Vbrk brkgate {net} dc 0 ac {{acv}}", f"Ibrk 0 {net} dc 0 ac {{aci}}"]
+            inside = False
+        elif inside and low.split()[:1] == [device.lower()]:
+            tokens = line.split()
+            net, tokens[2] = tokens[2], "brkgate"
+            line = " ".join(tokens)
+        out.append(line)
+    if net is None:
+        raise bench.BenchError(f"no cell {cell} with device {device} in the netlist")
+    return "\n".join(out), net
+
+
+def deck(title, netlist_path, stimulus, slope, icpt, analysis, saves, params="acv=0 aci=0"):
+    header = bench._env()[0]
+    return f"""{title}
+.include {header}
+.include {netlist_path}
+.param {params}
+Vdd vdd 0 {{vdd}}
+Ibias vdd ibias dc 20u
+{bench.code_sources(slope, icpt)}
+Rline tap 0 25
+Cload out 0 {bench.C_LOAD}
+{top_instances()}
+{stimulus}
+.control
+{analysis}
+wrdata data.txt {saves}
+echo "RESULT done 1"
+.endc
+.end
+"""
+
+
+def injection_for(targets_v, slope, icpt, tag):
+    """DC currents between msn and msp that set v(msp) - v(msn) to each target (by a DC sweep)."""
+    netlist = bench._env()[1]
+    text = deck(f"stability v_ms sweep {tag}", netlist, "Iinj msn msp dc 0", slope, icpt,
+                "dc Iinj -10u 40u 0.25u", "v(msp)-v(msn)")
+    name = f"stab_vms_{tag}"
+    bench.run(text, name)
+    current, vms = np.loadtxt(bench._env()[2] / name / "data.txt", usecols=(0, 1), unpack=True)
+    if np.any(np.diff(vms) <= 0):
+        raise bench.BenchError(f"{name}: v_ms does not rise with the injected current")
+    out = []
+    for v in targets_v:
+        if not vms[0] <= v <= vms[-1]:
+            raise bench.BenchError(f"{name}: v_ms {v} V outside the sweep's {vms[0]:.3f}..{vms[-1]:.3f} V")
+        out.append(float(np.interp(v, vms, current)))
+    return out
+
+
+def point(loop, label, cell, device, path, stimulus, slope, icpt, tag):
+    """Loop gain at one break and operating point: the margins, v_ms and out."""
+    folder = bench._env()[2]
+    netlist = bench._env()[1].read_text()
+    text, net = broken_netlist(netlist, cell, device)
+    brk = folder / f"netlist_{loop}_{label}.spice"
+    brk.write_text(text)
+    drive, gate, vsrc = f"v({path}.{net})", f"v({path}.brkgate)", f"i(v.{path}.vbrk)"
+    runs = {}
+    for kind, params in (("v", "acv=1 aci=0"), ("i", "acv=0 aci=1")):
+        name = f"stab_{loop}_{label}_{tag}_{kind}"
+        body = deck(f"stability {loop} {label} {tag} {kind}", brk, stimulus, slope, icpt,
+                    f"op\nlet vms_op = v(msp) - v(msn)\nlet out_op = v(out)\n"
+                    f"echo \"RESULT vms $&vms_op\"\necho \"RESULT out $&out_op\"\n"
+                    f"ac dec {PER_DECADE} {F_START} {F_STOP}",
+                    f"{drive} {gate}" if kind == "v" else vsrc, params)
+        values = bench.run(body, name)
+        data = np.loadtxt(folder / name / "data.txt")
+        runs[kind] = (values, data)
+    (values, dv), (_, di) = runs["v"], runs["i"]
+    f = dv[:, 0]
+    tv = -(dv[:, 1] + 1j * dv[:, 2]) / (dv[:, 4] + 1j * dv[:, 5])
+    iv = di[:, 1] + 1j * di[:, 2]
+    ti = -(1 + iv) / iv
+    t = measure.loop_gain(tv, ti)
+    return measure.margins(f, t), values.get("vms"), values.get("out")
+
+
+def judge(loop, results):
+    """Least margins over a loop's points; a point without a value voids the loop's figure."""
+    pms, gms, dcs = [], [], []
+    for where, res in results:
+        if isinstance(res, measure.NoValue):
+            print(f"{loop} at {where}: no value, {res}", flush=True)
+            return
+        print(f"{loop} at {where}: pm {res['pm_deg']:.1f} deg, gm {res['gm_db']:.1f} dB, "
+              f"dc {res['dc_db']:.1f} dB, f0 {res['f0_hz']:.3g} Hz", flush=True)
+        if res["dc_db"] < MIN_DC_DB:
+            print(f"{loop} at {where}: no value, DC loop gain {res['dc_db']:.1f} dB under {MIN_DC_DB} dB",
+                  flush=True)
+            return
+        pms.append(res["pm_deg"])
+        gms.append(res["gm_db"])
+        dcs.append(res["dc_db"])
+    bench.figure(f"pm_{loop}_deg", min(pms))
+    bench.figure(f"gm_{loop}_db", min(gms))
+    bench.figure(f"dc_{loop}_db", min(dcs))
+
+
+def jobs():
+    """Every (loop, where, call) of the bench."""
+    rest = ("", law.SLOPE_POWER_ON, law.ICPT_MID)
+    work = []
+    for loop in ("cmfb", "fvf"):
+        for label, cell, device, path in BREAKS[loop]:
+            work.append((loop, label, (label, cell, device, path, "", rest[1], rest[2], "rest")))
+    currents = injection_for([v * 1e-3 for v in VI_POINTS_MV], rest[1], rest[2], "vi")
+    for (label, cell, device, path), in [BREAKS["vi"]]:
+        for mv, ims in zip(VI_POINTS_MV, currents):
+            work.append(("vi", f"{mv} mV", (label, cell, device, path, f"Iinj msn msp dc {ims:.6g}",
+                                           rest[1], rest[2], f"{mv}mV")))
+    for code in ROOT_CODES:
+        currents = injection_for([na * 1e-9 * R_VI for na in ROOT_POINTS_NA], code, law.ICPT_MID,
+                                 f"root{code}")
+        for (label, cell, device, path), in [BREAKS["root"]]:
+            for na, ims in zip(ROOT_POINTS_NA, currents):
+                work.append(("root", f"{na} nA, code {code}",
+                             (label, cell, device, path, f"Iinj msn msp dc {ims:.6g}", code,
+                              law.ICPT_MID, f"{na}nA_c{code}")))
+    return work
+
+
+def main():
+    work = jobs()
+
+    def one(item):
+        loop, where, args = item
+        try:
+            return point(loop, *args)
+        except measure.NoValue as err:
+            return err, None, None
+
+    done = bench.parallel(one, work, jobs=8)
+    ceiling = law.ceiling(bench.vdd())
+    results = {loop: [] for loop in BREAKS}
+    for (loop, where, _), (res, vms, out) in zip(work, done):
+        if loop == "root" and out is not None and out >= ceiling:
+            print(f"root at {where}: out {out:.3f} V at or over the ceiling {ceiling:.2f} V, outside the range",
+                  flush=True)
+            continue
+        label = where if vms is None else f"{where} (v_ms {vms * 1e3:.1f} mV, out {out:.3f} V)"
+        results[loop].append((label, res))
+    for loop in BREAKS:
+        judge(loop, results[loop])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except bench.BenchError as err:
+        print(f"simulation failed: {err}", flush=True)
+        sys.exit(1)

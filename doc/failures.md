@@ -4,7 +4,7 @@ One note a failure: what failed, its cause, its fix. Figures name the simulation
 them; "core bench" is the driver and squarer alone with ideal bias currents and an ideal vcm
 (transient at tt, trapezoidal 10 ps, mean of v(msp) - v(msn) over the last 100 ns of 150-300 ns).
 
-## Issue 2: first cut of the whole detector at the typical corner
+## First cut of the whole detector at the typical corner
 
 ### botrms_core (driver and squarer)
 
@@ -58,7 +58,7 @@ them; "core bench" is the driver and squarer alone with ideal bias currents and 
 
 The blocks are sized at tt only; these come from the first whole `signoff run` (`.ci/run` on a
 clean clone of commit a4cf3a3, 2026-12-22), read from the trim readings in its cw folders.
-Each is open for the corners issue; none is fixed here.
+Each was left open for the corner work; none is fixed in the first cut.
 
 - **ss_cold: the trim refuses the part (slope code 240 out of range).** Round 1 at slope 32 gave
   S = 2.77 V/V from the -20/-10 dBm pair; round 2 at slope 85 gave S = 2.60 V/V, lower, not
@@ -123,7 +123,7 @@ Unit decks at tt (helper's scratch decks, not committed); vi_lin is the committe
   pairs, fold nodes raised to vdd - 0.24 V, degeneration 149 -> 110 kohm: 0.16 % (vi_lin, tt).
 - **Open: vi_lin 1.5 % at ss (1.08 V, -40 C) at 0.5 V.** Cause: the feedback gate ra =
   vdd - 0.1 - v_ms falls below Vgs plus the tail's Vdsat above about 0.45 V. Needs rr nearer vdd
-  or lower-voltage tails (corners: next issue).
+  or lower-voltage tails (left for the corner work).
 - **Open: vi_lin 1.8 % at ff (1.32 V, 85 C) at small v_ms.** Cause: the output PMOS mirror's
   diode-side cascode goes into triode at 5 uA (+1.4 % copy error); the cascode bias has a
   0.66-0.70 V window at tt serving both 5 and 30 uA. Needs a cascode bias that tracks the current.
