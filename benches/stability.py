@@ -109,7 +109,7 @@ def injection_for(targets_v, slope, icpt, tag):
     """DC currents between msn and msp that set v(msp) - v(msn) to each target (by a DC sweep)."""
     netlist = bench._env()[1]
     text = deck(f"stability v_ms sweep {tag}", netlist, "Iinj msn msp dc 0", slope, icpt,
-                "dc Iinj -10u 40u 0.25u", "v(msp)-v(msn)")
+                "dc Iinj -20u 80u 0.25u", "v(msp)-v(msn)")
     name = f"stab_vms_{tag}"
     bench.run(text, name)
     current, vms = np.loadtxt(bench._env()[2] / name / "data.txt", usecols=(0, 1), unpack=True)
@@ -128,7 +128,7 @@ def point(loop, label, cell, device, path, stimulus, slope, icpt, tag):
     folder = bench._env()[2]
     netlist = bench._env()[1].read_text()
     text, net = broken_netlist(netlist, cell, device)
-    brk = folder / f"netlist_{loop}_{label}.spice"
+    brk = folder / f"netlist_{loop}_{label}_{tag}.spice"
     brk.write_text(text)
     drive, gate, vsrc = f"v({path}.{net})", f"v({path}.brkgate)", f"i(v.{path}.vbrk)"
     runs = {}

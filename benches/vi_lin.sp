@@ -6,6 +6,7 @@ vi_lin: DC sweep of v_ms 0 to 0.5 V into botrms_ota, gain error of the V-to-I at
 * R_actual = an rppd identical to R_VI (w=1u l=18.45u b=3, as in cells/botrms_ota.spice) measured
 * here with R_VI's terminal voltages at mid-scale (vdd to vdd - 0.3 V, body at vss): the V-to-I
 * must track its own resistor, not the nominal 20 kohm.
+* idd_ma: the OTA's own supply current at v_ms = 0, iout included, ib (from botrms_dac) not.
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd-0.3}
 Vdm dm 0 0
@@ -45,5 +46,8 @@ echo "r_actual_ohm = $&r0"
 echo "iout_at_0_ua = $&i0u"
 echo "iout_at_0p5_ua = $&ifs"
 echo "gain_err_pct = $&x"
+let idd = (-i(vdd) - 10e-6 - i(vrchk))
+let idd_ma = idd[0] * 1e3
+echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -1,8 +1,4 @@
-* botrmsprobe: the top of the macro, wiring only (the blocks are in their own files, which
-* signoff supplies as the leaf cells botrms_core, botrms_ota, botrms_sqrt, botrms_dac).
-*   tap    RF in: the TX line node        out    S * Vrms into 2 pF (S = 4.0 V/V)
-*   ibias  20 uA in from vdd              sl6..sl0 slope code (power-on 32)
-*   ic9..ic0 intercept code, offset binary (power-on 512)
+* botrmsprobe: top of the macro, wiring only
 .subckt botrmsprobe tap out ibias sl6 sl5 sl4 sl3 sl2 sl1 sl0 ic9 ic8 ic7 ic6 ic5 ic4 ic3 ic2 ic1 ic0 vdd vss
 Xdac  ibias sl6 sl5 sl4 sl3 sl2 sl1 sl0 iref ib_drv ib_sqr ib_ota ib_sqrt vcm vdd vss botrms_dac
 Xcore tap msp msn ib_drv ib_sqr vcm vdd vss botrms_core
