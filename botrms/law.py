@@ -173,15 +173,15 @@ ICPT_MID = 512                      # offset binary: 512 adds no offset
 ICPT_CODES = range(0, 1024)         # ic[9:0]
 ICPT_POWER_ON = ICPT_MID
 
-# out^2 per intercept code per unit of (21 + n), V^2. Design value (out = 0.5 V at i_sig = 5 uA at
-# slope code 32, one code 4 nA): 0.25 / (53 * 5e-6) * 4e-9 = 3.77e-6 V^2. The first cut measured
-# 3.59e-6 at tt (0.074 u a code at S = 4). The routine measures the sensitivity itself in round 1;
-# K_IC only gives the estimate printed beside it.
-K_IC = 3.59e-6
+# out^2 per intercept code per unit of (21 + n), V^2, as round 1 measures it (k_ic_meas of the cw
+# bench, signoff sim at each corner, 2026-12-23): 2.54e-6 at tt, 3.26e-6 at ss_hot, 2.10e-6 at
+# ff_cold. The routine trusts its own measurement; K_IC only gives the estimate printed beside it.
+K_IC = 2.54e-6
 
-# The measured K_IC must fall in this band or the part is refused. It is set from the spread
-# measured over the five corners (the cw bench prints k_ic_meas), with room for mismatch.
-K_IC_BAND = (1.5e-6, 9.0e-6)
+# The measured K_IC must fall in this band or the part is refused: the spread over the corners
+# above, 2.10e-6 to 3.26e-6, with room of 0.6x below and 1.6x above for mismatch and for the
+# corners whose trim the slope DAC could not reach in that run (ss_cold, ff_hot).
+K_IC_BAND = (1.26e-6, 5.2e-6)
 
 
 def icpt_step_b(s, n=SLOPE_POWER_ON, k_ic=K_IC):

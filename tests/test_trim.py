@@ -12,6 +12,9 @@ from botrms.law import (G_CURV, ICPT_CODES, ICPT_MID, K_IC, SLOPE_CODES, STEP_LE
 from botrms.trim import R1_AIM_U, X20, TrimError, trim, verify
 
 SIGMA_U = law.OFFSET_SIGMA_U                     # 10 u (architecture, Budgets)
+REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the"
+                               " intercept DAC reaches about +-27 u at S = 4, short of a part at +3 or +4 sigma"
+                               " of the 10 u budget plus round 1's pre-offset (icpt_reach, signoff/pending)")
 TOL_EXACT_DB = 0.5                               # the synthetic law is exact: +-1 dB with room
 
 
@@ -44,8 +47,8 @@ def refusal(read, match, **kw):
 
 # ---------------------------------------------------------------- DR1: offsets up to 4 sigma
 
-@pytest.mark.parametrize("n_sigma", [pytest.param(-4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC measured at tt the intercept DAC reaches +-38.5 u and the pre-offset 37.6 u, short of 4 sigma = 40 u (second review, case 2: open, signoff/pending)")), -1.1, 0.0,
-                                     pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC measured at tt the intercept DAC reaches +-38.5 u and the pre-offset 37.6 u, short of 4 sigma = 40 u (second review, case 2: open, signoff/pending)"))])
+@pytest.mark.parametrize("n_sigma", [pytest.param(-4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)")), -1.1, 0.0,
+                                     pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)"))])
 def test_dr1_parts_at_every_offset_trim(n_sigma):
     part = SyntheticPart(b_u=n_sigma * SIGMA_U)
     rec = Recorder(part.read)
@@ -63,7 +66,7 @@ def test_dr1_parts_at_every_offset_trim(n_sigma):
     assert res.third_round == "off"
 
 
-@pytest.mark.parametrize("n_sigma", [0.0, 1.1, pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC measured at tt the intercept DAC reaches +-38.5 u and the pre-offset 37.6 u, short of 4 sigma = 40 u (second review, case 2: open, signoff/pending)"))])
+@pytest.mark.parametrize("n_sigma", [0.0, 1.1, pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)"))])
 def test_untrimmed_intercept_is_what_the_specification_fit_would_find(n_sigma):
     """The figure equals a fit without curvature through readings at the power-on codes."""
     part = SyntheticPart(b_u=n_sigma * SIGMA_U)
@@ -83,7 +86,7 @@ def test_untrimmed_intercept_of_a_part_that_reads_zero_raises():
 
 # ---------------------------------------------------------------- DR5: compressed law
 
-@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, 3.0])
+@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, pytest.param(3.0, marks=REACH_MISS)])
 @pytest.mark.parametrize("g_part, g_fit", [(G_CURV, G_CURV), (2 * G_CURV, 2 * G_CURV),
                                            (2 * G_CURV, G_CURV)])
 def test_dr5_compressed_law_within_the_per_level_budget(g_part, g_fit, n_sigma):
@@ -94,7 +97,7 @@ def test_dr5_compressed_law_within_the_per_level_budget(g_part, g_fit, n_sigma):
     assert max(abs(e) for e in errs) <= 1.0
 
 
-@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, 3.0])
+@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, pytest.param(3.0, marks=REACH_MISS)])
 def test_dr5_design_curvature_within_the_compression_row(n_sigma):
     """With g at the design value and known to the fit, -25 and -5 dBm stay inside the budget's
     compression row (0.20 dB), quantisation residues of both DACs included."""
@@ -149,6 +152,7 @@ def test_case1_sensitivity_off_the_estimate_from_s(k_off):
     assert res.k_ic_meas == pytest.approx(k_off * K_IC, rel=1e-6)
 
 
+@REACH_MISS
 def test_case1_the_estimate_from_s_alone_would_clip_round_2():
     """The hazard is real on this part: round 1 aimed with the estimate from S would put the
     -20 dBm reading of round 2 below the root stage's floor."""
@@ -213,6 +217,7 @@ class BowedDac(SyntheticPart):
         return super().read(p, n, ICPT_MID + d + self.beta * d * d / ICPT_MID)
 
 
+@REACH_MISS
 def test_a_bowed_intercept_dac_is_refused_by_verification_and_fixed_by_round_3():
     """24 codes (1.9 u) of bow: round 2's secant misses, verification refuses the part (never
     shipped wrong); with the third round allowed, round 2 shows the miss and round 3 fixes it."""
@@ -258,11 +263,14 @@ def test_a_clipped_round_1_reading_is_refused():
     refusal(SyntheticPart(b_u=-45.0).read, "root stage clipped at -20 dBm (r1)")
 
 
-@pytest.mark.parametrize("b_u, code", [(6 * SIGMA_U, -286), pytest.param(-4.2 * SIGMA_U, 1043, marks=pytest.mark.xfail(
-    strict=False, reason="listed miss: with the measured K_IC the pre-offset is 37.6 u, so a -42 u part clips in "
-    "round 1 and is refused for that before an intercept code is computed"))])
-def test_an_offset_beyond_the_intercept_range_is_refused_naming_the_code(b_u, code):
-    refusal(Recorder(SyntheticPart(b_u=b_u).read), f"intercept code {code} out of range 0..1023")
+@pytest.mark.parametrize("b_u", [6 * SIGMA_U, pytest.param(-4.2 * SIGMA_U, marks=pytest.mark.xfail(
+    strict=False, reason="listed miss: with the measured K_IC the pre-offset is about 24 u, so a -42 u part clips"
+    " in round 1 and is refused for that before an intercept code is computed"))])
+def test_an_offset_beyond_the_intercept_range_is_refused_naming_the_code(b_u):
+    part = SyntheticPart(b_u=b_u)
+    code = round(ICPT_MID - b_u * U_LINE / part.delta)           # the zero-offset code, out of range
+    assert code not in ICPT_CODES
+    refusal(Recorder(part.read), f"intercept code {code} out of range 0..1023")
 
 
 def test_an_intercept_dac_that_does_not_move_is_refused():
@@ -295,18 +303,16 @@ def test_b_aim_lands_the_fitted_intercept_where_it_is_aimed():
 def test_round_2_slope_from_its_own_s_on_a_compressed_part(b_r1_u):
     """The fit carries g on the RF term only, so round 1's large offset biases neither S nor b:
     round 2 lands on the nearest slope code and the law sits within the quantisation residues."""
-    k_ic = 2.4 * K_IC
-    part = SyntheticPart(s32=3.3, b_u=20.0, k_ic=k_ic, g=G_CURV)
-    ic_pre = round((b_r1_u - 20.0) / (part.delta / U_LINE)) if b_r1_u > 20 else 1
-    if b_r1_u < 20:
-        part = SyntheticPart(s32=3.3, b_u=b_r1_u - part.delta / U_LINE, k_ic=k_ic, g=G_CURV)
-    res = trim(part.read, part="dr24", ic_pre=ic_pre)
+    k_ic = 1.9 * K_IC
+    delta_u = SyntheticPart(s32=3.3, k_ic=k_ic).delta / U_LINE
+    part = SyntheticPart(s32=3.3, b_u=b_r1_u - law.IC_PRE * delta_u, k_ic=k_ic, g=G_CURV)
+    res = trim(part.read, part="dr24")
     assert res.rounds[0].b_u == pytest.approx(b_r1_u, abs=0.2)
     assert res.rounds[0].s == pytest.approx(part.s(law.R1_SLOPE), rel=1e-9)
     assert res.rounds[1].s == pytest.approx(part.s(res.rounds[1].slope), rel=1e-9)
     ideal = law.slope_code_for(part.s32, 32, law.s_target(G_CURV))
     assert abs(res.slope - ideal) <= 1
-    # a coarse intercept DAC (0.18 u a code) leaves up to 0.37 dB at -25 dBm from half a step
+    # a coarse intercept DAC (0.10 u a code) leaves up to 0.21 dB at -25 dBm from half a step
     assert max(abs(e) for e in law_errors(part, res)) <= 0.65
 
 

@@ -149,3 +149,83 @@ Unit decks at tt (helper's scratch decks, not committed); vi_lin is the committe
   Fix: an intercept-DAC INL budget of about 10 codes for the OTA, or round 3 (a parameter).
 - **Listed miss (pytest, xfail):** at twice the design g (0.6 dB raw at -5 dBm), the best fit
   leaves +-0.30 dB, above the budget's 0.20 dB compression row; the per-level sums still hold.
+
+## The blocks at the corners
+
+Figures are from the blocks' unit benches and the whole-detector benches, run with `signoff sim`
+on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts at a rule.
+
+### botrms_drv and botrms_sqr
+
+- **Pair current set by (vdd - CM)/RL, 14:1 over the corners.** Cause: each load took the
+  current that its drop allowed. Fix: the loads return to one top node that the CM loop drives
+  through a PMOS from vdd, with the pair current set by one tail of 32 x ib_drv: 307 to 329 uA a
+  side at every corner (drv).
+- **A centre-tapped tail alone left xn swinging 3.5 times xp.** Cause: the tail's Cgd moved its
+  gate, so at RF the tail looked like a low impedance. Fix: an RC filter on the tail gate and
+  L 0.25 for the tail's output resistance: 1.36.
+- **A long-L, low-density quad and follower input (to lower the CM) lost 10x of ms.** Cause: the
+  follower no longer followed at 2.4 GHz. Fix: back to L 0.25.
+- **A vcm from the replica alone spanned 0.67 V (ff_hot) to 0.88 V (ss_cold).** Cause: no level
+  that tracks Vth fits both the top PMOS at ss and the pair and tail at ff_hot. Fix: vcm is
+  0.70 of the replica level plus 0.30 of (vdd - Vsg). The replica rule of the Architecture is
+  therefore met only in part.
+- **1 GHz read 1.6 dB above 2.4 GHz with the new followers.** Cause: the followers' loop crosses
+  near 0.9 GHz. Fix: a stronger designed input tilt (Rb 4 kohm to 1.56 kohm): flat within
+  -0.14 to +0.55 dB over the corners (drv).
+- **u spread 2.08x (ss_cold) and 0.50x (ff_hot) of tt, against 0.6x to 1.6x (attempt 2; the
+  first cut gave 2x and 0.5x too).** Cause: the driver gain follows the poly resistance and
+  1/gm, and the weak-inversion quad's squaring gain goes as 1/T^2. A follower bias rising with
+  temperature (a delta-Vgs over rhigh) reached only 1.85x and 0.58x and took every margin down,
+  so it was taken out. Open (u_spread on signoff/pending).
+
+### botrms_ota
+
+- **V-to-I unstable at ss_cold, 0.5 V (DR16).** Cause: Mo (3/2) with 2.3 kohm of degeneration
+  and a high cascode bias left Mo and Mc in triode. Fix: Mo 32/2 without degeneration, the
+  cascode bias from a replica of Mc on rppd: 57 to 78 deg at every corner (stability).
+- **With the degeneration gone, the loop crossed at 130 MHz with -100 deg of margin.** Cause: the
+  39 kohm zero resistor left a flat loop gain above 1. Fix: second stage at 23 uA, Rz 8 kohm,
+  Cc 1.6 pF.
+- **vi_lin 2.1 % at ff_hot, then 1.25 to 1.7 % at the slow corners.** Causes: pair 2's device
+  near triode under the fold node, then the ra-side tail in triode. Fixes: fold sources 20/4 at
+  gm/ID 17, and the tails on their own diode at 1/8 of the ib density: 0.16 to 0.54 % (vi_lin).
+- **The pedestal read 3 % low (about -7 mV of offset).** Cause: the ib diode's Vds differed from
+  its copy's. Fix: the ib diode cascoded.
+- **The OTA's own offset sigma was 8 mV.** Cause: the output copy and fold mirror were small.
+  Fix: 64 um^2 and 32 um^2: 4.3 mV.
+- **Intercept DAC step and reach (second review, case 2; attempt 2).** The step is 47 to 59 uV
+  at the OTA input over the corners, above 0.1 u at the smallest u the core allows (51 uV), and
+  the reach is +-24 to +-30 mV against a core-and-OTA offset of -1.1 to +4.3 mV systematic and
+  15.4 mV (ss_cold) and 16.7 mV (ff_cold) sigma over seeds 1 to 40 (offset, 2026-12-23).
+  Cause: with u spread 4:1 over the corners, ten bits cannot hold 0.1 u at the smallest u and
+  systematic + 4 sigma at the largest offset. Open (icpt_step and icpt_reach on signoff/pending).
+
+### botrms_dac
+
+- **Slope DAC pass devices with 0.39 V of Vgs at ss_cold (DR11).** Cause: NMOS pass devices on an
+  iref pin at 0.6 to 0.9 V. A PMOS pass needs the pin near 0.7 V at ss_cold, which leaves no room
+  for the unit and its cascode under 1.08 V. Fix: NMOS pass and dump devices (L 1 um) and the
+  root's iref input lowered to an NMOS diode with a low-voltage cascode (pin at 0.17 to 0.47 V):
+  least overdrive 227 mV, i_ref within 0.06 to 0.96 % at codes 0, 32, 127 (dac).
+
+### botrms_sqrt
+
+- **Attempt 1, the first-cut root with its inputs lowered.** Law error of I_o 3.5 to 7.4 dB over
+  50 nA to 25 uA at codes 0, 32, 127 (root, offset anchored at 50 nA); from rest 0.25 to 4.7 us
+  (root_step); the root's loop 8 to 45 deg, out of regulation at ss_cold above 3 to 8 uA
+  (stability). Cause: the core rail r0 sits 0.48 V under vdd and g1 at 0.05 to 0.10 V at
+  ss_cold, so the sinks are in triode; the loop gain grows with i_sig.
+- **Attempt 2, a reworked core kept out of the cell** (core at L 0.25, a 30x output copy, M3 and
+  M4 cascoded, the rail held 0.15 V under vdd, 2 pF Miller plus 3 pF switched in at high I_o).
+  In regulation from 50 nA to 25 uA at every corner and code, law 0.50 to 0.86 dB, but not
+  settled from rest after 20 us at tt and 31.7 to 58.7 deg of margin. Cause: the loop gain goes
+  as i_sig over the transconductor's degeneration voltage, 180:1 over the range, while the core's
+  poles spread 20:1, so no fixed compensation is both stable at 25 uA and fast at 57 nA.
+- **A switched extra Miller capacitor on the cell in place** lifted ff_hot from 11 to 66 deg but
+  made a slow pole-zero pair with its switch's subthreshold resistance (tt settling 0.77 us to
+  4.3 us). Taken out.
+- **A cascode bias of the I_o mirror taken from va gave the loop the wrong sign at DC.** Cause:
+  the mirror copies sat at about 3 UT of Vds. Fix: a stacked-diode mirror.
+- **A 24 kohm zero resistor flattened the loop gain at 21 dB above its zero.** Fix: cut to about
+  1/gm of the error amplifier.
