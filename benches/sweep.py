@@ -44,6 +44,15 @@ def run_name():
             + (" with uncommitted changes" if dirty else ""))
 
 
+def level(p, slope, icpt):
+    """One level's settled reading, or NaN (printed) where it did not settle."""
+    try:
+        return bench.read_cw(p, slope, icpt, tag="sweep_")
+    except bench.Unsettled as err:
+        bench.unsettled(err)
+        return float("nan")
+
+
 def main():
     c = bench.corner()
     t0 = time.time()
@@ -58,18 +67,30 @@ def main():
     t_trim = time.time() - t0
     n_trim = len(result.readings)
     t1 = time.time()
-    volts = np.array(bench.parallel(lambda p: bench.read_cw(p, result.slope, result.icpt, tag="sweep_"), LEVELS,
-                                    jobs=JOBS))
+    volts = np.array(bench.parallel(lambda p: level(p, result.slope, result.icpt), LEVELS, jobs=JOBS))
     t_levels = time.time() - t1
     lv = np.array(LEVELS)
     x = np.array([bench.vrms(p) for p in LEVELS])
+    settled = ~np.isnan(volts)
     err = 20 * np.log10(volts / (law.S_NOM * x))
-    trim.verify(result, float(volts[LEVELS.index(-20)]), float(volts[LEVELS.index(-10)]), law.ceiling(bench.vdd()))
-    fit_mask = (lv >= -25) & (lv <= -5)
+    v20, v10 = float(volts[LEVELS.index(-20)]), float(volts[LEVELS.index(-10)])
+    if np.isnan(v20) or np.isnan(v10):
+        print("verification: no settled reading at -20 or -10 dBm", flush=True)
+    else:
+        try:
+            trim.verify(result, v20, v10, law.ceiling(bench.vdd()))
+        except trim.TrimError as err_:
+            bench.refused(err_)
+    fit_mask = (lv >= -25) & (lv <= -5) & settled
+    if fit_mask.sum() < 3:
+        print(f"fit: only {fit_mask.sum()} settled levels from -25 to -5 dBm", flush=True)
+        return 1
     (s, b, g), _ = curve_fit(detection_law, x[fit_mask], volts[fit_mask], p0=[law.S_NOM, 0.0, law.G_CURV])
     fit_err = 20 * np.log10(detection_law(x, s, b, g) / (law.S_NOM * x))
     name = run_name()
     for p, v, e in zip(LEVELS, volts, err):
+        if np.isnan(v):
+            continue
         bench.figure(f"law_{'m' if p < 0 else 'p'}{abs(p):g}_db".replace(".", "p"), float(e))
     bench.figure("fit_s", s)
     bench.figure("fit_b_u", b / law.U_LINE)
@@ -105,7 +126,8 @@ def main():
     fig.savefig(out_png, dpi=80)
 
     rows = ["| line (dBm) | out (mV) | law error (dB) | fit's error (dB) |", "|---|---|---|---|"]
-    rows += [f"| {p:+.1f} | {v * 1e3:.2f} | {e:+.3f} | {fe:+.3f} |" for p, v, e, fe in zip(LEVELS, volts, err, fit_err)]
+    rows += [f"| {p:+.1f} | {v * 1e3:.2f} | {e:+.3f} | {fe:+.3f} |" if not np.isnan(v) else
+             f"| {p:+.1f} | unsettled | no value | {fe:+.3f} |" for p, v, e, fe in zip(LEVELS, volts, err, fit_err)]
     table = "\n".join([
         MARK_BEGIN,
         f"Run: {name}. Codes from the production routine on its own CW readings: slope {result.slope},"

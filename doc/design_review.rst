@@ -52,7 +52,7 @@ names the run that gave its figures.
      - serious
      - vcm from a device replica chain (70 %) and vdd - Vsg (30 %); followers level-shifted.
      - sat_margin and drv at every corner
-     - sat_margin 57.6 to 139.5 mV at every corner (corner runs of 2026-12-23); the vcm replica is 70 % device-referred, so the Architecture's rule holds in part (design notes)
+     - sat_margin 57.6 to 139.5 mV at every corner (corner runs of 2026-12-23), short at three crossings (make crossings); the vcm replica is 70 % device-referred, so the Architecture's rule holds in part (design notes)
    * - DR7
      - An open-loop transconductor compresses 7.7 % at 100 mV of ms.
      - serious
@@ -106,7 +106,7 @@ names the run that gave its figures.
      - serious
      - Level-shifted followers; sink level from a replica; the driver balanced at RF (xn/xp 1.36).
      - sat_margin at every corner
-     - sat_margin 75.7 mV at ff_hot, 57.6 at ss_hot (corner runs of 2026-12-23), met
+     - sat_margin 75.7 mV at ff_hot, 57.6 at ss_hot (corner runs of 2026-12-23), met at the five corners; at the crossings -27.1 mV at ff_hot with wcs passives and 25.2 mV at ff_hot, 1.08 V (make crossings, 2026-12-23), open
    * - DR16
      - The V-to-I loop is unstable at ss_cold, 0.5 V.
      - serious
