@@ -84,7 +84,7 @@ Run: make sweep at tt, 2026-12-23, commit c1d735a with uncommitted changes. Code
 
 ## CI time
 
-@@CITIME@@
+Last whole `.ci/run` on a clean clone of commit 7a3084b with an empty HOME (2026-12-23): 45.2 min wall, 291 min (17,489 s) user time on 8 cores. It ended SIGNOFF FAIL for one reason that is not a figure: the fault trim_sign's command matched "failed" in pytest's "xfailed" without the fault. Its command now asks for pytest's FAILED lines of the DR1 cases; that change has not been through a whole CI run.
 
 ## The two commands
 
