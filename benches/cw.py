@@ -18,14 +18,6 @@ from botrms import bench, law, trim  # noqa: E402
 LEVELS = (-30, -25, -20, -15, -10, -5)
 
 
-def read_level(p, slope, icpt):
-    try:
-        return bench.read_cw(p, slope, icpt, tag="final_")
-    except bench.Unsettled as err:
-        bench.unsettled(err)
-        return None
-
-
 def main():
     try:
         result = bench.trim_from_cw("cw")
@@ -35,7 +27,7 @@ def main():
     except bench.Unsettled as err:
         bench.unsettled(err)
         return 0
-    read = dict(zip(LEVELS, bench.parallel(lambda p: read_level(p, result.slope, result.icpt), LEVELS)))
+    read = dict(zip(LEVELS, bench.parallel(lambda p: bench.read_settled(p, result.slope, result.icpt, tag="final_"), LEVELS)))
     for p in LEVELS:
         if read[p] is not None:
             bench.figure(f"out_m{-p}_v", read[p])

@@ -44,15 +44,6 @@ def run_name():
             + (" with uncommitted changes" if dirty else ""))
 
 
-def level(p, slope, icpt):
-    """One level's settled reading, or NaN (printed) where it did not settle."""
-    try:
-        return bench.read_cw(p, slope, icpt, tag="sweep_")
-    except bench.Unsettled as err:
-        bench.unsettled(err)
-        return float("nan")
-
-
 def main():
     c = bench.corner()
     t0 = time.time()
@@ -67,7 +58,9 @@ def main():
     t_trim = time.time() - t0
     n_trim = len(result.readings)
     t1 = time.time()
-    volts = np.array(bench.parallel(lambda p: level(p, result.slope, result.icpt), LEVELS, jobs=JOBS))
+    volts = np.array([np.nan if v is None else v for v in
+                      bench.parallel(lambda p: bench.read_settled(p, result.slope, result.icpt, tag="sweep_"),
+                                     LEVELS, jobs=JOBS)])
     t_levels = time.time() - t1
     lv = np.array(LEVELS)
     x = np.array([bench.vrms(p) for p in LEVELS])

@@ -146,6 +146,15 @@ def read_cw(p_dbm, slope, icpt, f=2.4e9, tstop=T_READ, t_mean=T_MEAN, tag=""):
     return settled(run(text, name), name)
 
 
+def read_settled(p_dbm, slope, icpt, tag=""):
+    """read_cw, or None (printed) where the reading did not settle: its figures give no value."""
+    try:
+        return read_cw(p_dbm, slope, icpt, tag=tag)
+    except Unsettled as err:
+        unsettled(err)
+        return None
+
+
 def parallel(function, items, jobs=None):
     """function(item) for each item, side by side (jobs at a time, all by default), in order."""
     items = list(items)

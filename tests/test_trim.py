@@ -15,6 +15,9 @@ SIGMA_U = law.OFFSET_SIGMA_U                     # 10 u (architecture, Budgets)
 REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the"
                                " intercept DAC reaches about +-27 u at S = 4, short of a part at +3 or +4 sigma"
                                " of the 10 u budget plus round 1's pre-offset (icpt_reach, signoff/pending)")
+DR1_REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the"
+                                   " intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about"
+                                   " 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)")
 TOL_EXACT_DB = 0.5                               # the synthetic law is exact: +-1 dB with room
 
 
@@ -47,8 +50,8 @@ def refusal(read, match, **kw):
 
 # ---------------------------------------------------------------- DR1: offsets up to 4 sigma
 
-@pytest.mark.parametrize("n_sigma", [pytest.param(-4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)")), -1.1, 0.0,
-                                     pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)"))])
+@pytest.mark.parametrize("n_sigma", [pytest.param(-4.0, marks=DR1_REACH_MISS), -1.1, 0.0,
+                                     pytest.param(4.0, marks=DR1_REACH_MISS)])
 def test_dr1_parts_at_every_offset_trim(n_sigma):
     part = SyntheticPart(b_u=n_sigma * SIGMA_U)
     rec = Recorder(part.read)
@@ -66,7 +69,7 @@ def test_dr1_parts_at_every_offset_trim(n_sigma):
     assert res.third_round == "off"
 
 
-@pytest.mark.parametrize("n_sigma", [0.0, 1.1, pytest.param(4.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)"))])
+@pytest.mark.parametrize("n_sigma", [0.0, 1.1, pytest.param(4.0, marks=DR1_REACH_MISS)])
 def test_untrimmed_intercept_is_what_the_specification_fit_would_find(n_sigma):
     """The figure equals a fit without curvature through readings at the power-on codes."""
     part = SyntheticPart(b_u=n_sigma * SIGMA_U)
