@@ -1,5 +1,5 @@
 ota_rc: time constant of botrms_ota's RC averaging and its loss at 4.8 GHz
-* The squarer's outputs are modelled as 10 kohm rppd loads about vdd - 0.3 V, so tau includes the
+* The squarer's outputs are modelled as 27 kohm rppd loads about vdd - 0.3 V, so tau includes the
 * source resistance. tau_ns is the time from a 20 mV differential step on the source to 63.2 % of
 * the settled difference fp - fn. at_4g8_db is the differential gain from the source to fp - fn at
 * 4.8 GHz, the squarer's second-harmonic product. Code 512, iout held at 0.5 V.
@@ -8,8 +8,8 @@ Vcm cm 0 {vdd-0.3}
 Vstep dm 0 dc 0 pwl(0 0 20n 0 20.1n 0.02) ac 1
 Ep sp cm dm 0 0.5
 En sn cm dm 0 -0.5
-XRsp sp msp 0 rppd w=0.5u l=4.8u b=3
-XRsn sn msn 0 rppd w=0.5u l=4.8u b=3
+XRsp sp msp 0 rppd w=1u l=103u
+XRsn sn msn 0 rppd w=1u l=103u
 Iib vdd ib 10u
 Vout iout 0 0.5
 V9 ic9 0 {vdd}

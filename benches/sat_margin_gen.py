@@ -9,7 +9,8 @@ them as magnitudes in the device's own sense, so the margin is vds - vdss for ei
 import pathlib
 
 DEVICES = [  # (block instance in botrms_core, device, kind)
-    ("xdrv", "xm1", "nmos"), ("xdrv", "xm2", "nmos"), ("xdrv", "xmt", "nmos"), ("xdrv", "xmp", "pmos"),
+    ("xdrv", "xm1", "nmos"), ("xdrv", "xm2", "nmos"), ("xdrv", "xmt1", "nmos"), ("xdrv", "xmt2", "nmos"),
+    ("xdrv", "xmp", "pmos"),
     *[("xsqr", f"xm{k}{h}", "nmos") for k in "1234" for h in "ab"],
     ("xsqr", "xminp", "nmos"), ("xsqr", "xminn", "nmos"), ("xsqr", "xmfp", "nmos"), ("xsqr", "xmfn", "nmos"),
     ("xsqr", "xmbp", "pmos"), ("xsqr", "xmbn", "pmos"),

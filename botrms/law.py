@@ -174,14 +174,15 @@ ICPT_CODES = range(0, 1024)         # ic[9:0]
 ICPT_POWER_ON = ICPT_MID
 
 # out^2 per intercept code per unit of (21 + n), V^2, as round 1 measures it (k_ic_meas of the cw
-# bench, signoff sim at each corner, 2026-12-23): 2.54e-6 at tt, 3.26e-6 at ss_hot, 2.10e-6 at
-# ff_cold. The routine trusts its own measurement; K_IC only gives the estimate printed beside it.
-K_IC = 2.54e-6
+# bench, signoff run of the tree with the split-tail driver and the 21:1 intercept mirrors,
+# 2026-12-23): 3.16e-6 at tt, 4.08e-6 at ss_hot, 2.62e-6 at ff_cold, 2.64e-6 at ff_hot and
+# 7.52e-6 at ss_cold, where the root's sinks leave regulation near the top of round 1. The routine
+# trusts its own measurement; K_IC only gives the estimate printed beside it.
+K_IC = 3.16e-6
 
 # The measured K_IC must fall in this band or the part is refused: the spread over the corners
-# above, 2.10e-6 to 3.26e-6, with room of 0.6x below and 1.6x above for mismatch and for the
-# corners whose trim the slope DAC could not reach in that run (ss_cold, ff_hot).
-K_IC_BAND = (1.26e-6, 5.2e-6)
+# above, 2.62e-6 to 7.52e-6, with room of 0.6x below and 1.6x above for mismatch.
+K_IC_BAND = (1.57e-6, 1.2e-5)
 
 
 def icpt_step_b(s, n=SLOPE_POWER_ON, k_ic=K_IC):

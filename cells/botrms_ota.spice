@@ -1,8 +1,8 @@
 * botrms_ota: RC averaging, closed-loop V-to-I and intercept DAC
 .subckt botrms_ota msp msn ic9 ic8 ic7 ic6 ic5 ic4 ic3 ic2 ic1 ic0 iout ib vdd vss
 * RC AVERAGING
-XRfp msp fp vss rppd w=0.5u l=28.75u b=1 ; 30 kohm: with the 10 kohm source, 79 ns at tt
-XRfn msn fn vss rppd w=0.5u l=28.75u b=1
+XRfp msp fp vss rppd w=0.5u l=12.65u b=1 ; 13 kohm: with the squarer's 27 kohm source, tau as before
+XRfn msn fn vss rppd w=0.5u l=12.65u b=1
 XCd1 fp fn cap_cmim w=17.5u l=17.5u ; two antiparallel halves, 0.92 pF differential
 XCd2 fn fp cap_cmim w=17.5u l=17.5u
 XCcp fp vss cap_cmim w=5.8u l=5.8u ; common-mode filter at 4.8 GHz
@@ -108,10 +108,10 @@ XSB1 do vref x1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=2
 XSA0 dd ic0 x0 vdd sg13_lv_pmos w=0.15u l=0.5u
 XSB0 do vref x0 vdd sg13_lv_pmos w=0.15u l=0.5u
 XSAx dd vss xx vdd sg13_lv_pmos w=0.15u l=0.5u
-XDoi do do vss vss sg13_lv_nmos w=208u l=4u ng=26 ; 26:1, I_U = 1.3 nA: step 53 uV at tt
+XDoi do do vss vss sg13_lv_nmos w=168u l=4u ng=21 ; 21:1, I_U = 1.5 nA: step under 0.1 u at 0.6x of tt's u
 XDoo dom do vss vss sg13_lv_nmos w=8u l=4u
 XDoc rr vbncf dom vss sg13_lv_nmos w=4u l=1u
-XDdi dd dd vss vss sg13_lv_nmos w=208u l=4u ng=26
+XDdi dd dd vss vss sg13_lv_nmos w=168u l=4u ng=21
 XDdo ddm dd vss vss sg13_lv_nmos w=8u l=4u
 XDdc ra vbncf ddm vss sg13_lv_nmos w=4u l=1u
 

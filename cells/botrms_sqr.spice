@@ -2,7 +2,7 @@
 .subckt botrms_sqr xp xn yp yn msp msn ib vdd vss
 
 * QUAD
-XM1a  msp xp sp vss sg13_lv_nmos w=4u l=0.25u   ; 1 um2 an instance, 2 um2 a device; 10 uA at 2.5 uA/um, gm/ID 18
+XM1a  msp xp sp vss sg13_lv_nmos w=4u l=0.25u   ; 3.4 uA at 0.86 uA/um, gm/ID 24: area held down by the load on x
 XM1b  msp xp sp vss sg13_lv_nmos w=4u l=0.25u
 XM2a  msn xn sp vss sg13_lv_nmos w=4u l=0.25u
 XM2b  msn xn sp vss sg13_lv_nmos w=4u l=0.25u
@@ -12,24 +12,24 @@ XM4a  msp xn sn vss sg13_lv_nmos w=4u l=0.25u
 XM4b  msp xn sn vss sg13_lv_nmos w=4u l=0.25u
 
 * LOADS AND PRODUCT FILTER
-XRlp  vdd msp vss rppd w=1u l=38.4u     ; 10 kohm: msp 0.40 V under vdd at 40 uA
-XRln  vdd msn vss rppd w=1u l=38.4u
-XCd   msp msn cap_cmim w=27u l=27u      ; 1.1 pF differential: 4.8 GHz product down before the OTA
-XCp   msp vss cap_cmim w=11.5u l=11.5u
-XCn   msn vss cap_cmim w=11.5u l=11.5u
+XRlp  vdd msp vss rppd w=1u l=103u      ; 27 kohm: msp 0.37 V under vdd at 14 uA
+XRln  vdd msn vss rppd w=1u l=103u
+XCd   msp msn cap_cmim w=16.5u l=16.5u  ; 0.41 pF differential: 4.8 GHz product down before the OTA, pole as with 10 kohm
+XCp   msp vss cap_cmim w=7u l=7u
+XCn   msn vss cap_cmim w=7u l=7u
 
 * FOLLOWER, SP SIDE
-XMinp pdp yp sp vss sg13_lv_nmos w=20u l=0.25u ng=4 ; 54 uA at the quad's density, so each quad device mirrors it
-XRlsp pdp gfp vss rppd w=0.5u l=58u     ; 30 kohm x 5 uA: the sink's gate 0.16 V under pdp, room for Min above sp
-XClsp pdp gfp cap_cmim w=4u l=4u        ; 24 fF bypass: no RC pole in the follower loop
+XMinp pdp yp sp vss sg13_lv_nmos w=60u l=0.25u ng=12 ; 55 uA at the quad's density, gm 3.75x the quad's at sp: y gain at 2.4 GHz
+XRlsp pdp gfp vss rppd w=0.5u l=76u     ; 39 kohm x 5 uA: the sink's gate 0.21 V under pdp, room for Min above sp
+XClsp pdp gfp cap_cmim w=6.9u l=6.9u    ; 72 fF bypass: no RC pole in the follower loop, and it sets the 1 GHz tilt
 XMlsp gfp ib vss vss sg13_lv_nmos w=0.5u l=0.5u     ; 5 uA
-XMfp  sp gfp vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ; 96 uA at 27 uA/um, gm/ID 9.3: Vdsat 0.21 V
+XMfp  sp gfp vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ; 69 uA at 19 uA/um: Vdsat 0.19 V
 XMbp  pdp pb vdd vdd sg13_lv_pmos w=66u l=0.5u ng=6  ; 61 uA, gm/ID 14.7: Vdsat 0.14 V under pdp at 1.08 V; L 0.5 for the loop's DC gain
 
 * FOLLOWER, SN SIDE
-XMinn pdn yn sn vss sg13_lv_nmos w=20u l=0.25u ng=4
-XRlsn pdn gfn vss rppd w=0.5u l=58u
-XClsn pdn gfn cap_cmim w=4u l=4u
+XMinn pdn yn sn vss sg13_lv_nmos w=60u l=0.25u ng=12
+XRlsn pdn gfn vss rppd w=0.5u l=76u
+XClsn pdn gfn cap_cmim w=6.9u l=6.9u
 XMlsn gfn ib vss vss sg13_lv_nmos w=0.5u l=0.5u
 XMfn  sn gfn vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2
 XMbn  pdn pb vdd vdd sg13_lv_pmos w=66u l=0.5u ng=6

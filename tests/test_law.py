@@ -87,19 +87,19 @@ def test_slope_code_for_picks_the_nearest_code_in_db():
 
 
 def test_intercept_dac_step():
-    """DR2: step <= 0.1 u; the step in b is slope-independent (K_IC measured at tt: 0.0532 u a code)."""
+    """DR2: step <= 0.1 u; the step in b is slope-independent (K_IC measured at tt: 0.0662 u a code)."""
     step = law.icpt_step_b(S_NOM) / U_LINE
     assert step == pytest.approx(K_IC * 53 / S_NOM ** 2 / U_LINE) and step <= 0.1
-    assert step == pytest.approx(0.0532, abs=1e-4)
+    assert step == pytest.approx(0.0662, abs=1e-4)
     for n in (0, 32, 127):
         assert law.icpt_step_b(S_NOM * law.slope_gain(n), n) == pytest.approx(law.icpt_step_b(S_NOM))
     assert list(ICPT_CODES) == list(range(1024)) and ICPT_MID == 512
     assert ICPT_MID + IC_PRE < ICPT_CODES[-1]         # room above for the sensitivity reading
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the intercept "
-                   "DAC reaches about +-27 u at S = 4, short of 4 sigma = 40 u, and the pre-offset adds about "
-                   "24 u (icpt_reach, signoff/pending)")
+@pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (3.16e-6 V^2) the intercept "
+                   "DAC reaches about +-34 u at S = 4, short of 4 sigma = 40 u, and the pre-offset adds about "
+                   "30 u (icpt_reach, signoff/pending)")
 def test_intercept_dac_range_covers_4_sigma():
     """DR2: range about +-(systematic + 4 sigma); round 1's pre-offset about 4 sigma."""
     step = law.icpt_step_b(S_NOM) / U_LINE

@@ -12,12 +12,12 @@ from botrms.law import (G_CURV, ICPT_CODES, ICPT_MID, K_IC, SLOPE_CODES, STEP_LE
 from botrms.trim import R1_AIM_U, X20, TrimError, trim, verify
 
 SIGMA_U = law.OFFSET_SIGMA_U                     # 10 u (architecture, Budgets)
-REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the"
-                               " intercept DAC reaches about +-27 u at S = 4, short of a part at +3 or +4 sigma"
+REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (3.16e-6 V^2) the"
+                               " intercept DAC reaches about +-34 u at S = 4, short of a part at +3 or +4 sigma"
                                " of the 10 u budget plus round 1's pre-offset (icpt_reach, signoff/pending)")
-DR1_REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (2.54e-6 V^2) the"
-                                   " intercept DAC reaches about +-27 u at S = 4 and the pre-offset adds about"
-                                   " 24 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)")
+DR1_REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (3.16e-6 V^2) the"
+                                   " intercept DAC reaches about +-34 u at S = 4 and the pre-offset adds about"
+                                   " 30 u, short of 4 sigma = 40 u (icpt_reach, signoff/pending)")
 TOL_EXACT_DB = 0.5                               # the synthetic law is exact: +-1 dB with room
 
 
@@ -89,7 +89,7 @@ def test_untrimmed_intercept_of_a_part_that_reads_zero_raises():
 
 # ---------------------------------------------------------------- DR5: compressed law
 
-@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, pytest.param(3.0, marks=REACH_MISS)])
+@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, 3.0])
 @pytest.mark.parametrize("g_part, g_fit", [(G_CURV, G_CURV), (2 * G_CURV, 2 * G_CURV),
                                            (2 * G_CURV, G_CURV)])
 def test_dr5_compressed_law_within_the_per_level_budget(g_part, g_fit, n_sigma):
@@ -100,7 +100,7 @@ def test_dr5_compressed_law_within_the_per_level_budget(g_part, g_fit, n_sigma):
     assert max(abs(e) for e in errs) <= 1.0
 
 
-@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, pytest.param(3.0, marks=REACH_MISS)])
+@pytest.mark.parametrize("n_sigma", [-1.1, 0.0, 3.0])
 def test_dr5_design_curvature_within_the_compression_row(n_sigma):
     """With g at the design value and known to the fit, -25 and -5 dBm stay inside the budget's
     compression row (0.20 dB), quantisation residues of both DACs included."""
@@ -220,7 +220,6 @@ class BowedDac(SyntheticPart):
         return super().read(p, n, ICPT_MID + d + self.beta * d * d / ICPT_MID)
 
 
-@REACH_MISS
 def test_a_bowed_intercept_dac_is_refused_by_verification_and_fixed_by_round_3():
     """24 codes (1.9 u) of bow: round 2's secant misses, verification refuses the part (never
     shipped wrong); with the third round allowed, round 2 shows the miss and round 3 fixes it."""
@@ -267,7 +266,7 @@ def test_a_clipped_round_1_reading_is_refused():
 
 
 @pytest.mark.parametrize("b_u", [6 * SIGMA_U, pytest.param(-4.2 * SIGMA_U, marks=pytest.mark.xfail(
-    strict=False, reason="listed miss: with the measured K_IC the pre-offset is about 24 u, so a -42 u part clips"
+    strict=False, reason="listed miss: with the measured K_IC the pre-offset is about 30 u, so a -42 u part clips"
     " in round 1 and is refused for that before an intercept code is computed"))])
 def test_an_offset_beyond_the_intercept_range_is_refused_naming_the_code(b_u):
     part = SyntheticPart(b_u=b_u)

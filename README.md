@@ -16,7 +16,7 @@ reason, and `make test` prints it. **Only `SIGNOFF PASS` is signed off**; the pr
 
 ```
            +------------------------- botrms_core (to be drawn) --------------------+
- tap --||--+-> botrms_drv: degenerated pair, one tail, loads on a CM-regulated top node |
+ tap --||--+-> botrms_drv: pair degenerated between split tails, CM-regulated top node |
        Cc  |      x (quad gates and follower gates tied)                             |
            |   -> botrms_sqr: NMOS quad on two level-shifted flipped-voltage followers --+--> msp/msn
            +-------------------------------------------------------------------------+

@@ -18,7 +18,7 @@ the cell are kept in cells/attempts/.
 |---|---|---|---|
 | ib_drv, ib_sqr, ib_ota, ib_sqrt | botrms_dac | each block's bias diode | 20, 10, 10, 10 uA sourced in |
 | vcm | botrms_dac (replica) | botrms_drv | target of the x common mode, only gates load it |
-| msp, msn | botrms_sqr | botrms_ota | ms as a differential voltage on the squarer's 10 kohm loads, CM vdd - 0.36 to 0.49 V |
+| msp, msn | botrms_sqr | botrms_ota | ms as a differential voltage on the squarer's 27 kohm loads, CM vdd - 0.28 to 0.46 V |
 | ims | botrms_ota | botrms_sqrt | i_ms = 5 uA + v_ms / 20 kohm + (code - 512) I_LSB, iin held at 0.3 to 0.7 V |
 | iref | botrms_dac | botrms_sqrt | (21 + n) x 50 nA sourced in, pin at 0.17 to 0.47 V |
 | out | botrms_sqrt | pin | K sqrt(i_sig i_ref) into 2 pF, 0.50 V at 5 uA and code 32 |
@@ -48,16 +48,16 @@ law.K_IC_BAND, which is set from its measured spread over the corners.
 
 ## botrms_core: driver and squarer
 
-The core turns the tap voltage into a mean-square current difference. A source-degenerated NMOS
-pair drives the x pair, whose two nets feed both the quad gates and the follower gates of the
+The core turns the tap voltage into a mean-square current difference. An NMOS pair degenerated
+by one resistor between its split tails drives the x pair, whose two nets feed both the quad gates and the follower gates of the
 Gilbert squarer (x = y, one net pair). The pair's loads return to one top node. A common-mode
 (CM) loop holds the x common mode on vcm by driving that node through a PMOS from vdd, so the
 loads carry exactly the pair current and the pair current is set by ib_drv alone. The squarer's
 followers are flipped-voltage followers (FVF) with a level shift between the follower's drain and
 the sink gate, which gives the follower's input device room above the sink at every corner.
 
-vcm comes from a replica chain in botrms_dac (its own section below). The ms output keeps the CM
-it had before, vdd - 0.40 V at tt (10 kohm loads, 40 uA a side).
+vcm comes from a replica chain in botrms_dac (its own section below). The ms output sits about
+0.37 V under vdd at tt (27 kohm loads, 14 uA a side).
 
 ### Driver
 
@@ -65,35 +65,46 @@ it had before, vdd - 0.40 V at tt (10 kohm loads, 40 uA a side).
 
 | item | value at tt | rule |
 |---|---|---|
-| tail current | 0.64 mA, 32 x ib_drv | mirror ratio only, no resistor in the current path |
-| pair current | 0.32 mA a side, 13 uA/um, gm/ID 11.7 | within 25 % of tt at every corner |
-| degeneration | 67 ohm a side to one centre tail | gm Rs = 0.25 |
-| loads | 374 ohm rppd, I_d RL = 0.12 V | gain from RL / (1/gm + Rs) |
+| tails | 2 x 0.32 mA, 16 x ib_drv each, at the diode's 14 uA/um | mirror ratio only, no resistor in the current path |
+| pair current | 0.32 mA a side, 13.8 uA/um, gm/ID 11.6, gm 3.83 mS | within 25 % of tt at every corner |
+| degeneration | one rhigh resistor of 0.39 kohm between the sources | gm Rs / 2 = 0.75, no DC drop |
+| loads | 395 ohm rppd, I_d RL = 0.13 V | gain RL / (Rs / 2 + 1/gm) |
+| sources | 0.35 V, from a long-L NMOS diode (6.5 um x 1 um, 20 uA) under the pair replica | tails saturated at ss, pair at ff |
+| Cc, Rb | 80 fF, 1.46 kohm | tap_z, designed input tilt |
 | top PMOS | 0.64 mA at 1.3 uA/um, gm/ID 19, Vdsat 0.14 V | saturated at every corner |
 | x CM | vcm, error under 5 mV | CM loop |
 
-The gate bias comes from a replica of the pair at its own density on 17 kohm, which places the pair
-sources at 0.36 V (tt). The tail sits at the centre of the degeneration, one device for both sides.
+#### Gain from a resistor ratio
+
+u goes as the driver gain squared times the quad's squaring gain and its load. With the earlier
+degeneration (67 ohm a side, gm Rs = 0.25) the gain followed gm RL, so u went as about the cube of
+the rppd sheet resistance. The rppd corners are +-10 %, which alone gives 1.1^3 / 0.9^3 = 1.83
+between wcs and bcs, and the crossings agreed (u 1.95 times higher with wcs than with bcs
+passives at ss_cold). The degeneration is now rhigh, which spreads 2.5 times as much as rppd and
+falls with temperature. With x = gm Rs / 2,
+
+    d ln G / d ln R_ppd = 1 - 2.5 x / (1 + x)
+
+which is zero at x = 0.67. We use x = 0.75, slightly negative, so the driver also offsets part of
+the squarer load's own spread, and when hot rhigh is 13 % lower, which lifts G where the quad's
+gain falls. The cost is gain: at a fixed load drop and pair density, G = (gm/ID) V_RL / (1 + x),
+so x = 0.75 costs 2.9 dB against x = 0.25. Cc at the tap budget's 80 fF and a 6 % larger load win
+back 1.2 dB.
 
 #### RF balance
 
 With one input gate driven and the other held at AC ground, half of the gate signal is common
-mode. How much of it reaches the drains depends on the tail's impedance at 2.4 GHz. Two separate
-tails (one at each source) gave xn/xp = 4.4. We use one tail at the centre tap, L 0.25 for its
-output resistance, and hold its gate still at RF with 20 kohm and 1 pF between the mirror diode
-and the tail gate. Without that filter the tail's Cgd moves its gate with t, the tail's gm then
-looks like a low impedance at t and the ratio was 3.5. The result is xn/xp = 1.36 at tt
-(both .ac at 2.4 GHz and the peak-to-peak swings at -5 dBm) and 1.36 to 1.37 at the other corners.
-An ideal tail would give 1.0. The rest comes from the tail's output resistance and its 20 fF of
-drain and overlap capacitance.
+mode. The split tails hold their gate still at RF with 20 kohm and 1 pF between the mirror diode
+and the tail gates, since their Cgd would otherwise move the gate with the sources and make the
+tails a low impedance at 2.4 GHz. xn/xp is 1.44 at tt at 2.4 GHz (.ac of the whole detector at
+rest, 2026-12-23), against 1.32 with one centre tail.
 
 #### Input tilt
 
-The followers of the squarer do not follow fully at 2.4 GHz (loop crossing 0.74 to 0.97 GHz). Their
-conversion at 2.4 GHz is 1.6 dB of reading below that at 1 GHz, the same with the earlier squarer
-when both are driven from ideal sources. We cancel it with the input high-pass. Rb = 1.56 kohm
-puts the driver gain at 1 GHz 1.4 dB below its gain at 2.4 GHz (0.95 to 1.87 dB over the corners,
-the spread of Rb and Cc), and the reading at 1 GHz ends 0.24 dB above the reading at 2.4 GHz at tt.
+The followers of the squarer do not follow fully at 2.4 GHz (loop crossing 0.74 to 0.97 GHz), so
+the conversion at 2.4 GHz differs from that at 1 GHz. We cancel it with the input high-pass. Rb =
+1.46 kohm puts the driver gain at 1 GHz about 1.2 dB below its gain at 2.4 GHz at tt, and the
+squarer's level-shift bypass (below) trims the rest.
 
 #### CM loop
 
@@ -105,57 +116,79 @@ With a smaller mirror device the CM error reached 11 mV at ff_hot.
 
 #### Headroom
 
-At 1.08 V, every figure from the operating point at rest, the -5 dBm figure from sat_margin:
+At rest, in V (operating point of the whole detector at each corner, 2026-12-23). The margin is
+Vds - Vdsat.
 
-| stack element | ss_cold | ss_hot |
-|---|---|---|
-| vdd - top (top PMOS Vdsat + margin) | 0.207 V (0.112 + 0.094) | 0.224 V (0.154 + 0.070) |
-| I_d RL | 0.125 V | 0.127 V |
-| x CM | 0.749 V | 0.729 V |
-| pair Vds (Vdsat + margin at rest, at -5 dBm) | 0.453 V (0.148 + 0.305, 0.148) | 0.399 V (0.178 + 0.221, 0.076) |
-| degeneration drop | 0.021 V | 0.021 V |
-| t = tail Vds (Vdsat + margin at rest, at -5 dBm) | 0.275 V (0.159 + 0.115, 0.070) | 0.309 V (0.206 + 0.102, 0.058) |
+| corner | vdd - top (Vdsat + margin) | I_d RL | x CM | pair Vds (Vdsat + margin) | sources = tail Vds (Vdsat + margin) |
+|---|---|---|---|---|---|
+| ss_cold, 1.08 V | 0.191 (0.113 + 0.078) | 0.141 | 0.748 | 0.399 (0.152 + 0.247) | 0.350 (0.157 + 0.193) |
+| ss_hot, 1.08 V | 0.209 (0.155 + 0.054) | 0.142 | 0.729 | 0.379 (0.181 + 0.198) | 0.350 (0.204 + 0.146) |
+| tt, 1.20 V | 0.302 (0.141 + 0.161) | 0.131 | 0.767 | 0.398 (0.173 + 0.225) | 0.368 (0.182 + 0.186) |
+| ff_cold, 1.32 V | 0.399 (0.122 + 0.277) | 0.119 | 0.802 | 0.435 (0.160 + 0.275) | 0.367 (0.159 + 0.208) |
+| ff_hot, 1.32 V | 0.408 (0.164 + 0.244) | 0.120 | 0.792 | 0.447 (0.188 + 0.258) | 0.346 (0.206 + 0.140) |
 
-The rule vdd - CM >= I_d RL + Vdsat + 50 mV holds with 44 mV to spare at ss_cold
-(0.331 V >= 0.287 V) and 20 mV at ss_hot (0.351 V >= 0.331 V).
-
-At 1.32 V (ff_hot) the top node has room (vdd - top = 0.416 V, margin 0.251 V) and the bottom of
-the stack binds: x = 0.792 V, pair margin 0.197 V at rest and 0.076 V at -5 dBm, tail at 0.384 V
-with margin 0.177 V at rest. At -5 dBm the gate swings 0.25 V peak to peak, the tail node follows
-its common-mode half (0.10 V peak to peak) and the source of the driven device 0.12 V peak to
-peak. These swings, not the Vdsat values, are why the pair needs 0.15 to 0.2 V of margin at rest.
+The rule vdd - CM >= I_d RL + Vdsat + 50 mV holds with 28 mV to spare at ss_cold and only 4 mV at
+ss_hot. With split tails the driven side's source follows its gate by x / (1 + x) = 0.43, so at
+-5 dBm the driven side's tail loses more margin than the other. The sources are placed by a long-L
+diode rather than by an rppd, because an rppd made them rise with the poly corner (XM1 at -23 mV
+at ff_hot with wcs passives, the tail at 43 mV at ss_cold with bcs passives).
 
 ### Squarer
 
-#### Quad
+#### Quad and follower
 
-Each quad device is two separate instances of 4 um x 0.25 um (2 um2 a device), 10 uA an instance
-at 2.5 uA/um and gm/ID 18. The quad and the follower input device share L and current density, so
-with x = y each quad device mirrors the follower input at every corner. The quad works in weak
-inversion, where the squaring gain goes as I (gm/ID)^2. Because the ms CM fixes I RLq at 0.4 V, u
-follows (gm/ID)^2 a^2, so we chose a low density rather than more current.
+Each quad device is two separate instances of 4 um x 0.25 um (2 um2 a device). The quad and the
+follower input device Min share L and current density, so with x = y each quad device mirrors the
+follower input at every corner. At 2.4 GHz the follower does not track (its loop crosses below
+1 GHz), so it acts as a plain source follower loaded by the quad, whose two devices on sp pull
+against each other for a differential signal:
+
+    a_y ~ gm,in / (gm,in + gmb,in + 2 gm,q)
+
+With the quad and Min at one density the gm ratio is their width ratio. Min is 60 um (twelve
+fingers) at its former 55 uA, three times the quad's width, so both run at 0.86 uA/um and gm/ID
+24, and a_y is -5.1 dB at tt (-7.0 dB with Min at 20 um). The quad carries 3.4 uA an instance, and
+the loads are 27 kohm to keep the ms common mode 0.37 V under vdd. The product filter shrinks
+with the larger loads (0.41 pF differential, 2 x 74 fF to vss) so that the ms pole stays where it
+was.
+
+#### Offset against u
+
+The quad carries the whole core share of the ms offset. With one device group mismatched at a
+time (seeds 1 to 40, ss_cold, the cells before the change, benches/offset.sp) the quad alone gave
+18.7 mV, the driver 1.2 mV, the loads 1.0 mV, the followers and the squarer bias nothing
+differential, botrms_ota 4.9 mV and the pedestal mirrors of botrms_dac 2.9 mV. For the quad
+
+    sigma(v_ms) = 2 (R_L I_q) (gm/ID) sigma_VT,    u ~ R_L I_q (gm/ID)^2 a_x^2 a_y^2
+
+so sigma(v_ms) / u goes as sigma_VT / ((gm/ID) a_x^2 a_y^2), and current and R_L drop out. A
+larger quad lowers sigma_VT but its gate capacitance on x costs driver gain at 2.4 GHz (a quad
+four times wider lost 2.15 dB of a_x), so we raised gm/ID and a_y instead: u rose 2.1 to 2.3x at
+every corner for 1.2x the offset in volts.
 
 #### Level-shifted follower
 
 | device | value at tt |
 |---|---|
-| Min (input) | 55 uA, 20 um x 0.25 um, the quad's density |
+| Min (input) | 55 uA, 60 um x 0.25 um, the quad's density |
 | Mb (PMOS source) | 61 uA, gm/ID 14.7, L 0.5 for the loop's DC gain |
-| level shift | 5.3 uA in 30 kohm, 0.16 V, bypassed by 24 fF |
-| Mf (sink) | 96 uA at 27 uA/um, gm/ID 9.3, Vdsat 0.21 V |
+| level shift | 5 uA in 39 kohm, 0.21 V, bypassed by 72 fF |
+| Mf (sink) | 69 uA at 19 uA/um, Vdsat 0.19 V |
 
-The follower output sp = x - Vgs(Min). The sink's gate sits 0.16 V under the input device's drain,
-so Min keeps its Vds when sp is high (ff_hot) and the PMOS source keeps its room when pdp is high
-(ss_cold). The two pull against each other: at -5 dBm Min has 0.080 V at ff_hot and the PMOS source
-0.064 V at ss_cold.
+The follower output sp = x - Vgs(Min). The sink's gate sits 0.21 V under the input device's drain,
+so Min keeps its Vds when sp is high (ff_hot, higher at the lower density) and the PMOS source
+keeps its room when pdp is high (ss_cold). The level shift trades Min at 1.32 V against Mb at
+1.08 V one for one; at 30 kohm Min had 14.6 mV at ff_hot. The 72 fF bypass also sets part of the
+1 GHz tilt, since 2.4 GHz converts better through the wider Min.
 
-Headroom of the follower (rest, V):
+Headroom of the follower (rest, V, operating point of the squarer at each corner, 2026-12-23):
 
-| corner | sp (sink Vdsat + margin) | pdp - sp (Min Vds) | vdd - pdp (Mb Vdsat + margin) | msp - sp (quad Vds) |
+| corner | sp (sink Vdsat + margin) | pdp - sp (Min Vds) | vdd - pdp | msp - sp (quad Vds) |
 |---|---|---|---|---|
-| ss_cold, 1.08 V | 0.277 (0.179 + 0.098) | 0.583 | 0.221 (0.116 + 0.104) | 0.484 |
-| ss_hot, 1.08 V | 0.325 (0.209 + 0.116) | 0.498 | 0.257 (0.163 + 0.094) | 0.397 |
-| ff_hot, 1.32 V | 0.450 (0.232 + 0.218) | 0.274 (0.155 + 0.120) | 0.596 | 0.386 |
+| ss_cold, 1.08 V | 0.314 (0.162 + 0.152) | 0.561 | 0.206 | 0.491 |
+| ss_hot, 1.08 V | 0.375 (0.192 + 0.183) | 0.460 | 0.245 | 0.390 |
+| ff_cold, 1.32 V | 0.438 (0.182 + 0.256) | 0.346 | 0.536 | 0.469 |
+| ff_hot, 1.32 V | 0.501 (0.210 + 0.291) | 0.223 (0.142 + 0.081) | 0.596 | 0.355 |
 
 ### vcm replica (in botrms_dac)
 
@@ -195,43 +228,42 @@ limits are the output resistances of Min and Mb at pdp together with the quad's 
 
 ### Results
 
-Runs of 2026-12-23: signoff sim with benches/drv.sp, benches/sat_margin.sp and benches/tap_z.sp
-at each corner. Compression and per-block supply come from ngspice runs outside signoff
-(the whole detector, the same models and corners).
+Figures from one `signoff run signoff/botrmsprobe.toml` of the tree with the split-tail driver and
+the wider followers (2026-12-23): benches/drv.sp, benches/sat_margin.sp and benches/tap_z.sp at
+each corner, and the stability bench's CM and follower breaks.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| pair_ua (each side) | 319.3 | 306.8 | 307.4 | 324.7 | 329.1 | tt +-25 % |
-| cm_err_mv | -1.0 | -4.6 | -3.4 | -0.2 | 2.6 | +-10 |
-| gain_db, tap to x at 2.4 GHz | -5.20 | -3.79 | -4.60 | -5.97 | -6.66 | tt +-1.5 dB |
-| top_margin_mv | 173.8 | 94.4 | 69.7 | 286.5 | 251.4 | saturated |
-| u_mv | 0.850 | 1.769 | 0.802 | 0.914 | 0.425 | 0.6x to 1.6x of tt |
-| u / u(tt) | 1.00 | 2.08 | 0.94 | 1.08 | 0.50 | 0.6 to 1.6 |
-| flat_db, reading 1 GHz over 2.4 GHz | 0.24 | 0.53 | 0.55 | -0.14 | -0.14 | 0.5 tt, 0.8 |
-| sat_margin, margin_mv | 93.4 | 60.9 | 57.6 | 139.5 | 75.7 | >= 50 |
-| tap_z, z_ohm | 1916 | 1926 | 1956 | 1892 | 1913 | >= 1000 tt, >= 500 |
+| pair_ua (each side) | 331.4 | 326.2 | 323.3 | 334.2 | 330.9 | tt +-25 % |
+| cm_err_mv | -1.2 | -4.9 | -3.8 | -0.4 | 2.5 | +-10 |
+| gain_db, tap to x at 2.4 GHz | -7.42 | -7.25 | -6.83 | -8.06 | -7.88 | tt +-1.5 dB |
+| top_margin_mv | 161.3 | 77.5 | 54.4 | 276.3 | 243.9 | >= 50 |
+| u_mv | 1.255 | 1.965 | 1.107 | 1.468 | 0.804 | 0.6x to 1.6x of tt |
+| u / u(tt) | 1.00 | 1.57 | 0.88 | 1.17 | 0.64 | 0.6 to 1.6 |
+| sat_margin, margin_mv | 93.6 | 69.1 | 52.5 | 145.8 | 56.9 | >= 50 |
+| tap_z, z_ohm | 1816 | 1854 | 1865 | 1785 | 1798 | >= 500 |
+| pm_cmfb_deg | 79.0 | 79.4 | 80.4 | 77.4 | 78.4 | >= 45 |
 
 u is measured as the quad's mean differential current at -25 dBm (15 to 30 ns) times the measured
-load resistance, which is what msp - msn settles to. A reading of msp - msn itself over 60 to 80 ns
-gives 77 % of it at tt, since the averaging filter is still charging.
+load resistance, which is what msp - msn settles to. The whole detector draws 1.29 mA at tt
+(supply). The drv rows' windows are centred on this tt: the rules are relative to tt, and u at
+tt rose from 0.850 to 1.255 mV (the driver's gain fell 1.7 dB, the followers' transfer rose
+1.9 dB and the quad's gm/ID went from 18 to 24), so the limits of drv_pair, drv_gain, u_spread
+and icpt_step in signoff/botrmsprobe.toml were recomputed from it.
 
-Driver and squarer compression at -5 dBm, from ms at -5 and -25 dBm over the same 60 to 80 ns
-window: 0.17 dB of reading at ff_cold and 0.19 dB at tt. At rest and tt the driver draws 0.72 mA
-and the squarer 0.22 mA (device currents at the operating point). The whole detector draws
-1.31 mA (signoff sim with benches/supply.sp, tt, 2026-12-23).
+A 1 pF capacitor on g2 (the undriven gate) would win 0.46 dB of driver gain at 2.4 GHz, because
+the source swing pulls g2 along through Cgs2 by about 4 % (a private run of the driver with Rb at
+1.6 kohm, 2026-12-23). It is not in the cell, since it would move the untrimmed S of ss_cold
+0.46 dB further toward the slope DAC's lower end.
 
 ### Open points
 
-- u spreads 0.50x (ff_hot) to 2.08x (ss_cold) of tt. Two causes add. The driver gain follows the
-  poly resistance and the pair's 1/gm (+1.4 dB ss_cold, -1.5 dB ff_hot), and the weak-inversion
-  quad goes as 1/T^2. Heavier degeneration would tie the gain to a resistor ratio but has no
-  headroom at ss_hot. A follower bias that rises with temperature (a delta-Vgs over rhigh current)
-  would cancel most of the quad's part. Neither is built.
-- The driver gain at ff_hot is 1.46 dB under tt, close to the 1.5 dB budget.
-- The margins at 1.08 V are thin (tail 57.6 mV at ss_hot, sink 60.9 mV at ss_cold), and the
-  follower's DC loop gain is 20.8 dB at ss_cold.
-- The corner crossings (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against
-  transistors) have not been run.
+- u is 1.57x of tt at ss_cold against 1.6x, and the top PMOS has 54 mV at ss_hot against 50 mV.
+- The follower's DC loop gain is close to its 20 dB floor at ss_cold.
+- Squarer compression at -5 dBm was not measured again after the followers were widened; the
+  law rows at -5 dBm read -0.18 to -0.41 dB after trim (cw).
+- flat_1g at the crossings (ss_cold with bcs passives, ff_hot with wcs passives) read -0.70 and
+  +0.77 dB with the driver alone changed (drv).
 
 ## botrms_ota
 
@@ -241,9 +273,9 @@ intercept trim current. It sources `i_ms = 5 uA + v_ms / R_VI + I_ICPT` into the
 
 ### Signal path
 
-- **RC averaging.** msp and msn reach the loop through R_F = 30 kohm (rppd) each into a
+- **RC averaging.** msp and msn reach the loop through R_F = 13 kohm (rppd) each into a
   differential capacitor of 0.92 pF (two antiparallel cap_cmim halves) and 50 fF to vss per side.
-  With the squarer's 10 kohm poly loads as the source, `tau = (R_F + R_S) (2 C_D + C_CM + C_IN)`,
+  With the squarer's 27 kohm poly loads as the source, `tau = (R_F + R_S) (2 C_D + C_CM + C_IN)`,
   about 40 kohm times 2.0 pF. R and C move together (wcs at the slow corners, bcs at the fast
   ones), so tau spans 64 to 97 ns. The inputs are gates only, so no DC current flows in R_F.
 - **DDA.** Two NMOS pairs (8/2, about 5.5 uA each side) with their own tails, each degenerated by
@@ -258,8 +290,8 @@ intercept trim current. It sources `i_ms = 5 uA + v_ms / R_VI + I_ICPT` into the
   Vds, and a wide-swing cascoded PMOS mirror sources the copy on iout.
 - **Intercept DAC.** 1024 unit PMOS sources (0.3/16, 32 nA) in binary groups, each group
   steered by a PMOS pair to `do` (gate = pin) or `dd`. The extra always-dumped unit centres the
-  code at 512. `do` and `dd` feed 26:1 NMOS mirrors that sink at rr and ra, so one code moves
-  `2 I_U R_REF` of equivalent input voltage (I_U about 32 nA / 26). Every step moves units of the
+  code at 512. `do` and `dd` feed 21:1 NMOS mirrors that sink at rr and ra, so one code moves
+  `2 I_U R_REF` of equivalent input voltage (I_U about 32 nA / 21). Every step moves units of the
   same cell from one side to the other, so the DAC is monotonic by construction.
 
 ### Operating-point rules
@@ -326,10 +358,12 @@ vi_lin, ota_rc, icpt_dac and offset, and the scratch bench of the OTA alone for 
 | (OTA alone) dc_vi_db | 63.8 | 66.5 | 61.6 | 65.9 | 57.1 | >= 20 |
 | (OTA alone) crossings_vi | 1 | 1 | 1 | 1 | 1 | 1 |
 | (OTA alone) floor_margin_mv | 84.5 | 37.7 | 37.5 | 90.6 | 64.9 | > 0 |
-| icpt_dac.step_uv | 52.9 | 52.1 | 59.1 | 47.1 | 53.0 | <= 51 (0.1 u at 0.6 x the tt u of the core as built) |
-| icpt_dac.reach_mv | 27.0 | 26.6 | 30.2 | 24.1 | 27.0 | >= systematic + 4 sigma |
-| icpt_dac.min_step_lsb | 0.979 | 0.984 | 0.978 | 0.985 | 0.987 | > 0 |
 | offset.vos_mv, no mismatch | 0.84 | -1.12 | -0.23 | 1.07 | 4.25 | |
+
+With the 27 kohm squarer loads, R_F of 13 kohm and the 21:1 DAC mirrors, one signoff run of the
+tree (2026-12-23) gives ota_tau 77.9, 92.9, 95.0, 62.8 and 64.2 ns and vi_lin 0.25, 0.15, 0.17,
+0.36 and 0.47 % (tt, ss_cold, ss_hot, ff_cold, ff_hot); the intercept DAC's figures are in its
+own section below.
 
 vi_lin also holds with iout at 0.3 V and 0.7 V, the ends of the root's iin window: 0.10 to 0.55 %
 at ss_cold, ss_hot and ff_hot (scratch copies of the deck).
@@ -349,16 +383,18 @@ driven by the second stage (M2s and M2p) and carries Rz. Mo2 keeps its gate on g
 copy to iout stays outside the loop. Tian's formulas give
 `T = (Tv Ti - 1) / (Tv + Ti + 2)` with `Tv = -v(go2) / v(brk_x)` and `Ti = -(1 + i(V)) / i(V)`.
 The probe was checked on a loop of known gain. The sweep covers v_ms = -50 mV to 0.5 V from the
-squarer's 10 kohm source, with iout held at 0.5 V.
+squarer's source resistance, with iout held at 0.5 V.
 
 In the whole detector the stability bench splits the same gate lead (`xota.xmo`, gate net `go2`).
 
 ### Intercept DAC and offset
 
 The step must stay under 0.1 u at the corner of smallest u. With the core's rule (u within 0.6x
-to 1.6x of its tt value, about 1.15 mV) that is 69 uV. With today's core u is about 0.60 mV at
-ss_hot, which allows 60 uV. The step follows R_REF (wcs at the slow corners), so it is largest
-at ss_hot. The reach is 512 steps each way and is checked in volts.
+to 1.6x of its tt value, 1.255 mV with the split-tail driver and the wider followers, drv at tt,
+2026-12-23) that is 75.3 uV. The step follows R_REF (wcs at the slow corners), so it is largest at
+ss_hot. The do/dd mirrors are 21:1: the step is 64.8 uV at tt, 72.4 uV at ss_hot and 57.8 uV at
+ff_cold, and the reach 33.1, 37.0 and 29.5 mV (icpt_dac, 2026-12-23). The reach is 512 steps
+each way and is checked in volts.
 
 The offset is measured by benches/offset.sp: botrms_dac biases botrms_core and botrms_ota as in
 the top, with no RF, slope code 32 and intercept code 512, and iout feeds botrms_sqrt through a
@@ -371,37 +407,44 @@ changes:
     signoff sim build/ota.toml offset --corner tt --samples 0
 
 The sample runs need a row with `samples = 40` on `offset.vos_mv` in the configuration (the
-`ms_offset` row in build/ota.toml).
+`ms_offset` row in a private configuration, since no row of the specification reads it).
 
-| corner | systematic (mV) | sigma (mV) | core share sigma | OTA share sigma | systematic + 4 sigma |
-|---|---|---|---|---|---|
-| ss_cold | -1.12 | 15.4 | 14.2 | 4.8 | 62.8 |
-| ff_cold | 1.07 | 16.7 | 15.5 | 4.3 | 67.9 |
+The last runs were made with the wider followers and 27 kohm loads in the squarer and the earlier
+driver (its own share of the offset is 1.2 mV), seeds 1 to 40, 2026-12-23:
 
-Against the reach at every corner, with the larger measured sigma (16.7 mV) where none was
-measured:
+| corner | systematic (mV) | sigma (mV) | core share sigma | OTA share sigma |
+|---|---|---|---|---|
+| ss_cold | -1.25 | 17.3 | 16.2 | 4.83 |
+| ff_cold | 1.06 | 19.3 | 18.3 | 4.39 |
+
+Against the reach at every corner, with the larger measured sigma (19.3 mV) where none was
+measured and the systematic part from single operating points (tt 0.81, ss_hot -0.34, ff_hot
+4.23 mV):
 
 | corner | reach (mV) | systematic + 4 sigma (mV) | met |
 |---|---|---|---|
-| tt | 27.0 | 67.6 | no |
-| ss_cold | 26.6 | 62.8 | no |
-| ss_hot | 30.2 | 67.0 | no |
-| ff_cold | 24.1 | 67.9 | no |
-| ff_hot | 27.0 | 71.1 | no |
+| tt | 33.1 | 78.0 | no |
+| ss_cold | 32.7 | 70.5 | no |
+| ss_hot | 37.0 | 77.5 | no |
+| ff_cold | 29.5 | 78.3 | no |
+| ff_hot | 33.2 | 81.4 | no |
 
-The core was the one in the tree at the time of the runs (ms common mode 0.80 V at tt).
+In units of the smallest u allowed (0.753 mV), 4 sigma is about 100 u_min against the 51 u_min
+that 512 steps of 0.1 u_min reach; before the squarer's followers were widened it was about 160.
+The quad's threshold mismatch carries the core share, and only area cures it, which costs driver
+gain at 2.4 GHz through the gate capacitance on x. Closing the reach needs about 5x the quad's
+area and about 2 dB more driver gain.
 
 The OTA alone, with ideal inputs and bias, has 4.3 mV of sigma at ss_cold. Per device group
 (only that group mismatched, 40 seeds, ss_cold, an earlier revision of the cell), the largest
 parts were the Mo/Mo2 copy, the fold mirror, the fold sources and the tails, 2 to 4 mV each.
-The copy and the mirror were then enlarged. Four times the core's share alone (57 to 62 mV) is
-about twice the DAC's reach, so the reach rule is not met with today's core.
+The copy and the mirror were then enlarged. The OTA's share and the pedestal mirrors of botrms_dac
+(2.9 mV) add under 1 mV to the total sigma.
 
 ### Open points
 
-- Systematic + 4 sigma is 63 to 71 mV against a reach of 24 to 30 mV. A 10-bit DAC whose step is
-  held under 0.1 u_min cannot reach more than about 30 mV, so the offset itself must come down,
-  mostly in the core.
+- Systematic + 4 sigma is 70 to 81 mV against a reach of 30 to 37 mV (icpt_reach on
+  signoff/pending, three attempts).
 - The pedestal depends on ib_ota matching the root's own pedestal reference, which comes from
   ib_sqrt. Their mismatch in botrms_dac adds to the offset.
 - ra's floor is set by pair 2's tail: 38 mV of margin at ss_cold and ss_hot at v_ms = 0.5 V.
@@ -779,6 +822,55 @@ Only Mg's gate lead is split in the root's loop. Mgo, the clamp device Mcl and (
 core) the switch-gate copy Mgk also hang on va and stay connected to it. In the probe decks a 0 V
 source sits between va and Mg's gate, and the current source injects into va. Loop gain is
 computed as T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(va)/v(gate), Ti = -(1 + i(V))/i(V).
+
+### A fourth root with a folded error amplifier and a rest clamp, kept out of the cell
+
+The candidate is cells/attempts/botrms_sqrt_v4.spice. It keeps the third root's log-domain
+comparison and changes what set its speed and its rest state:
+
+- M4 carries i_sig itself, with no cascode, and all four core devices are 16 um by 0.25 um, so
+  g1 and g3 carry about 60 fF at 35 nA against 120 fF before. At balance I_o = sqrt(i_sig i_ref / 2)
+  and out = 30 R_o I_o with R_o about 6.5 kohm.
+- The pedestal sink takes one bleed (about 25 nA) less than 5 uA and a matched bleed enters q, so
+  iin never floats at rest and the balance stays at I4 = i_sig.
+- The error amplifier is a folded cascode with a PMOS pair degenerated by 100 kohm (gm about
+  13 uS) and a Miller capacitor of about 1.1 pF.
+- A rest clamp compares a copy of Mg with a 70 nA reference and lifts the error node below it,
+  so with no input Mg rests at about 70 nA. In regulation the clamp carries about 1 pA.
+
+The loop gain is about (gm_pair / (s Cm)) 2 (I_Mg / I_o) I4 / (I4 + b), nearly flat over the range,
+and crosses at 1.0 to 2.3 MHz. By hand estimate a crossing near 3 MHz, which 0.25 us needs, calls
+for core devices of about 8 um, whose law after the two-point fit is 1.19 dB by the PMOS table
+(0.77 dB for 16 um).
+
+Runs of 2026-12-23, `signoff sim` on a private configuration with the candidate in place of the
+cell (benches/root.sp with the pedestal correction reading the NMOS pedestal and the bleed,
+benches/root_step.sp unchanged, loop decks written from a copy of the cell with the break at
+XMg's gate va and at XMt's gate d2):
+
+| corner | law, root bench | law, two-point fit | from rest | root loop: least PM, GM, DC gain | follower: least PM | Idd at 5 uA, code 32 |
+|---|---|---|---|---|---|---|
+| tt | 2.38 dB | 0.95 dB | 0.51 us | 55.8 deg, 11.6 dB, 57.2 dB | 46.6 deg | 155 uA |
+| ss_cold | 2.38 dB | 1.15 dB | 0.77 us | 70.6 deg, 16.1 dB, 54.7 dB | 47.3 deg | 146 uA |
+| ss_hot | 2.54 dB | 0.70 dB | 0.45 us | 57.3 deg, 11.5 dB, 55.7 dB | 46.6 deg | 156 uA |
+| ff_cold | 2.20 dB | 1.24 dB | 4.45 us | 55.5 deg, 11.1 dB, 59.0 dB | 47.1 deg | 152 uA |
+| ff_hot | 2.42 dB | 0.64 dB | 0.60 us | 54.0 deg, 10.4 dB, 43.5 dB | 52.1 deg | 163 uA |
+
+Every loop reading has one 0 dB crossing, and the root regulates from 50 nA to 25 uA or out's
+ceiling at codes 0 and 127 at every corner. At ff_cold the pedestal sinks about 50 nA more than at
+tt, more than the bleed, so the steps to 35 and 57 nA sit at or under the root's zero and the
+4.45 us is the clamp's state, not the loop's. iin reaches 0.28 V at ff_hot and 50 nA, under the
+OTA's 0.3 V.
+
+In the whole detector (cells of the tree with this root, 2026-12-23) the stability bench gave
+pm_root_deg 59.9 deg at tt and 57.9 deg at ff_hot, and tap_z 1916 ohm at tt. But the cw bench at
+tt gave no value: round 2's -10 dBm reading moved 0.032 dB between its windows at 1.0 us. A
+reading of the same deck over 1.6 us showed ims settled by 0.6 us and out following with a time
+constant of about 0.11 us, settling near 1.2 us. The cell's root, whose loop gain grows with
+i_sig, settles the readings above -25 dBm inside the window, so the candidate stays out of the
+cell. The startup run with the candidate (3.53 us at tt) showed the OTA's output current itself
+still settling at 2 us (5.68 uA against 5.04 uA at the operating point, a scratch split of the
+start-up deck), so the start-up row needs the OTA side looked at as well.
 
 ### Failures met on the way
 

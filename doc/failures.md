@@ -177,7 +177,28 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
   first cut gave 2x and 0.5x too).** Cause: the driver gain follows the poly resistance and
   1/gm, and the weak-inversion quad's squaring gain goes as 1/T^2. A follower bias rising with
   temperature (a delta-Vgs over rhigh) reached only 1.85x and 0.58x and took every margin down,
-  so it was taken out. Open (u_spread on signoff/pending).
+  so it was taken out.
+- **Attempt 3: the spread is the poly corner, and the degeneration now cancels it.** The
+  crossings showed u 1.95 times higher with wcs than with bcs passives at ss_cold, because u went
+  as the cube of the rppd sheet (the driver's R_L squared with gm R_s at 0.25, times the squarer's
+  load). Fix: one rhigh resistor between split tails with gm R_s / 2 = 0.75, where the gain's
+  sensitivity to the rppd corner, 1 - 2.5 x / (1 + x), is near zero, and the pair sources set by a
+  long-L diode in place of an rppd: u within 0.63x to 1.57x of tt (drv, 2026-12-23, with the
+  squarer below).
+- **That degeneration cost 2.9 dB of driver gain.** We won back 1.2 dB with Cc at 80 fF and a 6 %
+  larger load. Half the pair current on twice the load put the x-node pole near 2.5 GHz
+  (flat_db 1.48 dB); a pair twice as wide lost 0.5 dB to its capacitance; gm R_s / 2 = 0.6 left
+  ss_cold at 1.62x.
+- **An rppd source resistor with split tails left XM1 at -23 mV (ff_hot, wcs passives) and the
+  tail at 43 mV (ss_cold, bcs passives).** Cause: the sources rose with the poly corner. Fix: the
+  long-L NMOS diode, which also mends the two sat_margin crossings (-27 and 46 mV before).
+- **The ms offset was 18 u sigma, twice the plan's figure.** Cause: the follower does not track
+  at 2.4 GHz, so the quad's own gm at sp loaded it and sp followed x at only -7.0 dB; the quad
+  carries the whole core share of the offset (one group mismatched at a time, seeds 1 to 40,
+  ss_cold). A quad four times wider lost 2.15 dB of driver gain to its gate capacitance, and four
+  times the quad current on a quarter of the load starved the follower (u 0.19 mV). Fix: Min three
+  times wider at its old current, so Min and the quad run at 0.86 uA/um and gm/ID 24, and loads of
+  27 kohm for the same ms common mode: u 2.2x higher for 1.2x the offset in volts.
 
 ### botrms_ota
 
@@ -199,7 +220,14 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
   the reach is +-24 to +-30 mV against a core-and-OTA offset of -1.1 to +4.3 mV systematic and
   15.4 mV (ss_cold) and 16.7 mV (ff_cold) sigma over seeds 1 to 40 (offset, 2026-12-23).
   Cause: with u spread 4:1 over the corners, ten bits cannot hold 0.1 u at the smallest u and
-  systematic + 4 sigma at the largest offset. Open (icpt_step and icpt_reach on signoff/pending).
+  systematic + 4 sigma at the largest offset.
+- **Intercept DAC reach, attempt 3.** With the squarer's offset-to-u ratio lowered 1.4x (above)
+  and the DAC's mirror at 21:1 for a step of 0.1 u at 0.6x of the new tt u, the step is 58 to
+  72 uV against 75 uV, and the reach 29.5 to 37.0 mV against a systematic + 4 sigma of 70 to 81 mV
+  (offset at ss_cold and ff_cold over seeds 1 to 40 with the 16:1 mirror, 2026-12-23). Cause: the
+  quad's own threshold mismatch, which only area cures, and area on x costs driver gain at
+  2.4 GHz; about 5x the quad's area and 2 dB more driver gain would be needed. Open (icpt_reach
+  on signoff/pending, three attempts).
 
 ### botrms_dac
 
@@ -229,3 +257,12 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
   the mirror copies sat at about 3 UT of Vds. Fix: a stacked-diode mirror.
 - **A 24 kohm zero resistor flattened the loop gain at 21 dB above its zero.** Fix: cut to about
   1/gm of the error amplifier.
+- **Attempt 4, a log-domain root with a folded error amplifier and a rest clamp, kept out of the
+  cell** (cells/attempts/botrms_sqrt_v4.spice). The root's loop meets 54 to 71 deg at every
+  corner and regulates from 50 nA to 25 uA, the law is 2.2 to 2.5 dB, from rest 0.45 to 0.77 us
+  (root, root_step and loop decks, 2026-12-23). In the whole detector the -10 dBm reading of trim
+  round 2 at tt moved 0.032 dB between its windows at 1 us, where the cell's root had settled:
+  out's tail has a time constant of about 0.11 us at every level, because the log-domain loop
+  crosses at 1.0 to 2.3 MHz over the whole range. Cause: the core's poles at 35 nA cap the
+  crossing, and a constant crossing that low slows every reading. Kept out, so that the readings
+  that settle today still do; stab_root and root_settle stay open.
