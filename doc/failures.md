@@ -192,6 +192,12 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
 - **An rppd source resistor with split tails left XM1 at -23 mV (ff_hot, wcs passives) and the
   tail at 43 mV (ss_cold, bcs passives).** Cause: the sources rose with the poly corner. Fix: the
   long-L NMOS diode, which also mends the two sat_margin crossings (-27 and 46 mV before).
+- **A capacitor across the rhigh degeneration, to win back gain at 2.4 GHz, undid the spread.**
+  150 fF lifted u at tt by 31 %, but 150 and 300 fF put ss_cold at 2.13x and 2.31x of tt (drv,
+  private runs, 2026-12-23). Cause: at RF the capacitor bypasses the resistor whose spread cancels
+  the loads', and its corner moves with the rhigh and MIM corners. Not kept; a 1 pF capacitor on
+  the undriven gate g2 wins 0.46 dB without touching the spread (design notes, Results of
+  botrms_core).
 - **The ms offset was 18 u sigma, twice the plan's figure.** Cause: the follower does not track
   at 2.4 GHz, so the quad's own gm at sp loaded it and sp followed x at only -7.0 dB; the quad
   carries the whole core share of the offset (one group mismatched at a time, seeds 1 to 40,
@@ -236,6 +242,15 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
   for the unit and its cascode under 1.08 V. Fix: NMOS pass and dump devices (L 1 um) and the
   root's iref input lowered to an NMOS diode with a low-voltage cascode (pin at 0.17 to 0.47 V):
   least overdrive 227 mV, i_ref within 0.06 to 0.96 % at codes 0, 32, 127 (dac).
+
+### botrms/trim.py
+
+- **The K_IC plausibility band refused ss_cold on a correct reading (7.52e-6 V^2 against a band
+  up to 5.2e-6).** Cause: the band had been set from a run in which ss_cold and ff_hot stopped
+  before their sensitivity was measured, so it did not cover the corners' spread as the design
+  review asks (DR14). Fix: the band from the sensitivity measured at all five corners, 0.6x below
+  and 1.6x above (signoff run, 2026-12-23); ss_cold now reaches the slope check and is refused
+  there (slope code -7).
 
 ### botrms_sqrt
 
