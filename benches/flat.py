@@ -1,7 +1,8 @@
 """flat: response at 1 GHz against 2.4 GHz at -15 dBm, same codes.
 
-Codes: round 1 of the production routine on this bench's own CW transients at 2.4 GHz. Both
-readings are 1.0 us transients read over their last 0.1 us (100 cycles at 1 GHz), settled.
+Codes: the production routine on the model's composed readings at this corner (two rounds, not
+verified: botrms/model.py composes them from the blocks' own DC sweeps, .ac and a short
+transient). Both readings are 1.0 us transients read over their last 0.1 us (100 cycles at 1 GHz), settled.
 Figure: delta_db = 20 log10(out(1 GHz) / out(2.4 GHz)).
 """
 import math
@@ -14,7 +15,7 @@ from botrms import bench, trim  # noqa: E402
 
 def main():
     try:
-        result = bench.trim_from_cw("flat", rounds=1)
+        result, _ = bench.trim_from_model("flat")
         v1, v2 = bench.parallel(lambda f: bench.read_cw(-15, result.slope, result.icpt, f=f, tag="flat_"),
                                 (1e9, 2.4e9))
     except trim.TrimError as err:

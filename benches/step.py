@@ -1,10 +1,11 @@
-"""step: settling after a 10 dB step up (-20 -> -10 dBm) and back, at round 1's codes.
+"""step: settling after a 10 dB step up (-20 -> -10 dBm) and back, at the model's codes.
 
 One transient: -20 dBm from 0 to 1.0 us (as long as a CW reading), -10 dBm to 2.5 us, -20 dBm to
 4.0 us; the carrier's amplitude steps, its phase runs on. The final value of each step is the
 mean of out over its last 0.5 us; the settling time is the last time after the step at which
 out is more than 0.5 dB from it, and no value where out leaves the band inside that window.
-Codes: round 1 of the production routine on this bench's own CW transients.
+Codes: the production routine on the model's composed readings at this corner (two rounds, not
+verified).
 Figures: up_us, down_us.
 """
 import math
@@ -36,7 +37,7 @@ def envelope_source():
 
 def main():
     try:
-        result = bench.trim_from_cw("step", rounds=1)
+        result, _ = bench.trim_from_model("step")
     except trim.TrimError as err:
         bench.refused(err)
         return 0

@@ -2,8 +2,8 @@
 
 2395 and 2405 MHz at -13.01 dBm each against CW at 2400 MHz and -10 dBm; each a 2.0 us
 transient read as the mean over its last 1 us (ten 10 MHz beats), settled against the window
-that ends 0.2 us earlier. Codes: round 1 of the production routine on this bench's own CW
-transients. Figure: delta_db = 20 log10(out(two tones) / out(CW)).
+that ends 0.2 us earlier. Codes: the production routine on the model's composed readings at
+this corner (two rounds, not verified). Figure: delta_db = 20 log10(out(two tones) / out(CW)).
 """
 import math
 import os
@@ -27,7 +27,7 @@ def reading(case, slope, icpt):
 
 def main():
     try:
-        result = bench.trim_from_cw("two_tone", rounds=1)
+        result, _ = bench.trim_from_model("two_tone")
         v_cw, v_tones = bench.parallel(lambda k: reading(k, result.slope, result.icpt), ("cw", "tones"))
     except trim.TrimError as err:
         bench.refused(err)

@@ -1,5 +1,5 @@
 """Transient readings of the whole detector, for the command benches (cw, flat, step, two_tone)
-and the main job (the CW sweep).
+and the main job (the CW sweep), and the codes that the production routine computes for them.
 
 A reading follows the specification (Conditions of every bench, Reading): an ideal source with
 50 ohm drives the tap node, which 50 ohm terminates; 20 uA into ibias; out into 2 pF; codes at
@@ -180,8 +180,12 @@ def trim_from_cw(bench_name, rounds=2):
     """The production routine on this bench's own CW transients at its corner (no shared results).
 
     rounds=2 returns the TrimResult unverified: the caller reads -20 and -10 dBm at the final codes
-    among its own readings and passes them to trim.verify. rounds=1 gives round 1's codes (the
-    flat, step and two_tone benches). Prints the codes and the fits as figures."""
+    among its own readings and passes them to trim.verify. rounds=1 gives round 1's codes. Prints
+    the codes and the fits as figures.
+
+    The third round stays off here. It reads -20 dBm at codes that put it near the root's floor,
+    where a 1.0 us reading from rest does not settle (tt: -0.26 dB between its windows, signoff
+    run of 2026-12-23 with the model), and an unsettled reading stops the whole trim."""
     from botrms import law, trim
     result = trim.trim(None, part=f"{bench_name}@{corner()}", verify=False, rounds=rounds,
                        b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()),
@@ -195,6 +199,31 @@ def trim_from_cw(bench_name, rounds=2):
     figure("icpt_sens_est_u_per_code", result.sens_est / law.U_LINE)
     figure("k_ic_meas", result.k_ic_meas)
     return result
+
+
+def trim_from_model(bench_name):
+    """The production routine on the model's composed readings at this corner: two rounds and the
+    third where round 2 asks for it, the codes not verified (the bench's own readings are at other levels or frequencies). Returns the
+    TrimResult and the Model; prints the codes. The model's OutOfRange is turned into a TrimError."""
+    from botrms import law, model, trim
+    header, netlist, workdir = _env()
+    try:
+        m = model.Model(header, netlist, workdir, vdd())
+    except model.ModelError as err:
+        raise BenchError(str(err)) from None
+    try:
+        result = trim.trim(m.out, part=f"{bench_name}@{corner()} (model)", verify=False, third_round=True,
+                           b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
+    except model.OutOfRange as err:
+        raise trim.TrimError(f"{bench_name}@{corner()} (model)", "the model can't compose a reading",
+                             str(err)) from None
+    except model.ModelError as err:
+        raise BenchError(str(err)) from None
+    print("codes: the production routine on the model's composed readings, not verified",
+          flush=True)
+    figure("slope_code", result.slope)
+    figure("icpt_code", result.icpt)
+    return result, m
 
 
 def refused(err):

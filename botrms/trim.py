@@ -24,9 +24,10 @@ Round 2, at those codes: read -20 and -10 dBm, fit S2, b2. The slope is correcte
     Of the slope codes +-1 and intercept codes +-2 about those, it keeps the pair whose predicted
     law has the smallest worst error from -25 to -5 dBm, so that the two DACs' quantisation
     residues and the known compression partly cancel instead of adding.
-rounds=1 stops after round 1 with codes aimed straight at b_aim (the flat, step and two_tone
-    benches run at such codes). Round 3 (third_round=True, off by default) is one more secant
-    step, taken only where round 2 shows that round 1 missed.
+rounds=1 stops after round 1 with codes aimed straight at b_aim. Round 3 (third_round=True, off
+    by default, on in the model's trims) is one more secant step, taken only where round 2 shows
+    that round 1 missed. At tt the model lands 0.5 u low after round 2, where -25 dBm reads near the
+    root's floor and verification refuses; round 3 lands 5 codes higher and is verified.
 Verification after the last code change: read -20 and -10 dBm at the final codes and refuse the
     part when a reading's law error exceeds VERIFY_TOL_DB, when the pattern says the root stage
     clipped, or when the law fitted through the two readings is off by more than
@@ -42,6 +43,26 @@ sample (pass = 0) with its `reason`.
 The untrimmed-intercept figure (specification, Intercept error): b at the power-on codes, found
 from round 1 and the measured sensitivity, b0 = b1 - (ic1 - 512) delta, then expressed as the
 specification's fit without curvature would find it from readings at the power-on codes.
+
+Reading accuracy. For +-1 dB at -25 dBm on at least 0.95 of parts, the routine needs readings
+of out with at most 0.3 mV rms of noise and a resolution of 10 bits over 0 to vdd - 0.3 V
+(0.88 mV at 1.2 V) or finer. This is a synthetic figure, not a transistor one. It comes from the
+sweep in tests/test_reading_accuracy.py: 500 synthetic parts (part seed 1), S at code 32
+log-uniform over 0.6x to 1.6x of u, ms offsets normal with law.OFFSET_SIGMA_U, K_IC and g at
+their design values, each reading with Gaussian noise (seed 1000 + k for part k) and then
+quantised. The share within +-1 dB at -25 dBm, with refused parts counted as failures, is the
+same as the share over -25 to -5 dBm in every cell:
+
+    noise (mV rms)      0      0.2    0.3    0.5    1      2      5
+    12 bits, 0.22 mV    0.994  0.992  0.988  0.938  0.660  0.242  0.026
+    10 bits, 0.88 mV    0.986  0.988  0.978  0.898  0.646  0.254  0.040
+    8 bits, 3.5 mV      0.688  0.688  0.662  0.618  0.526  0.238  0.034
+
+Most of the loss is round 2 refused for a clipped -20 dBm reading. Round 1 measures the
+sensitivity over IC_SENS_STEP codes and carries it over about 420, so its aim of +1 u is missed
+by 1.3 u rms at 0.3 mV (10 bits) and 2.7 u rms at 1 mV (12 bits). Note that verification judges
+-25 dBm from its own two readings with no margin for their error. At 8 bits, 4.6 % of parts
+pass it while reading down to -1.8 dB at -25 dBm.
 """
 import dataclasses
 import math

@@ -21,26 +21,26 @@ names the run that gave its figures.
      - Round 1 at power-on codes reads zero at -20 dBm for parts below -3.16 u of offset (15 % of parts at 3 u sigma).
      - serious
      - Round 1 starts at intercept 512 + 447, a pre-offset of about 24 u at S = 4; power-on 512 stays the untrimmed state.
-     - tests/test_trim.py::test_dr1_parts_at_every_offset_trim; mismatch_yield (model bench, not built)
-     - routine done, pytest passes at -1.1 and 0 sigma; +-4 sigma parts are listed misses (intercept reach, about +-34 u at S = 4); on transistors round 1 reads at code 959 at every corner (the signoff run of 2026-12-23 on the tree with the split-tail driver); mismatch_yield not built
+     - tests/test_trim.py::test_dr1_parts_at_every_offset_trim; mismatch_yield (model bench)
+     - routine done, pytest passes at -1.1 and 0 sigma; +-4 sigma parts are listed misses (intercept reach, about +-34 u at S = 4); on transistors and in the model round 1 reads at code 959 at every corner; mismatch_yield has 40 refused samples at ss_cold for the slope reach (the signoff run of 2026-12-23 with the model bench)
    * - DR2
      - A quad sized for offset loads x with 100 to 220 fF; sized for bandwidth its offset is 6 to 10 u.
      - serious
      - Quad sized for bandwidth (2 um^2 a device, two separate instances each) at gm/ID 24 behind followers three times the quad's width; 10-bit intercept DAC.
-     - cw prints its codes at every corner; benches/offset.sp (seeds 1 to 40); the model bench (not built)
-     - offset sigma 17.3 mV (ss_cold) and 19.3 mV (ff_cold) over seeds 1 to 40 for u 2.2x higher than before, the quad carrying the core's share (benches/offset.sp, squarer as built, 2026-12-23); open with icpt_reach
+     - cw prints its codes at every corner; the model bench's offset_mv and offset_u (seeds 1 to 40 at ss_cold); benches/offset.sp
+     - ms offset 5.8 mV mean, 13.2 mV sigma over 34 seeds at ss_cold (model, the signoff run of 2026-12-23 with the model bench; six seeds gave no offset there, mended since); open with icpt_reach
    * - DR3
      - cw could not give model_agree from readings taken at other codes.
      - serious
      - cw reads -30 to -5 dBm again at the final codes; agreement uses only those.
-     - cw at every corner; model_agree (model not built)
-     - cw reads every level at the final codes; model_agree not built
+     - cw's agree_db at its final codes; model_agree
+     - agree_m15 to agree_m5 within 0.20 dB at the four corners that trim, -20 dBm too at ff_cold and ff_hot; agree_db has no value because -25 dBm is unsettled at every corner (the signoff run of 2026-12-23 with the model bench); open
    * - DR4
      - A 6-bit slope DAC cannot cover the spread of S.
      - serious
      - 7-bit slope DAC, i_ref = (21 + n) x 50 nA.
-     - tests/test_law.py::test_slope_dac_law_reach_and_steps; dac (i_ref within 1 %); cw's r1_s at every corner against the reach
-     - i_ref within 0.06 to 0.96 % at every corner (dac); untrimmed S +5.7 dB at ss_cold and -5.3 dB at ff_hot from target, beyond the DAC's -4.0 / +4.5 dB, so both corners refuse the trim (corner runs of 2026-12-23); open with u_spread
+     - tests/test_law.py::test_slope_dac_law_reach_and_steps; dac (i_ref within 1 %); the model's s_reach_db; cw's r1_s
+     - i_ref within 0.07 to 0.96 % (dac); untrimmed S at ss_cold needs slope code -7 on transistors and in the model, -2 to -11 over the 40 seeds (the signoff run of 2026-12-23 with the model bench); a 10 LSB fixed part still fell short and was reverted (failure notes); open
    * - DR5
      - The -20/-10 dBm fit turns compression at -5 dBm into a false intercept.
      - serious
@@ -70,13 +70,13 @@ names the run that gave its figures.
      - serious
      - Readings of 1.0 us, a round's readings side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - see CI time in README
+     - flat, step and two_tone take their codes from the model (about 50 s of CPU against about 400 s for a round of transients); the supply's four cases run side by side; 43.6 min and 325 min of user time (the signoff run of 2026-12-23 with the model bench); see README
    * - DR10
      - signoff drops a row when one mismatch sample gives no value.
      - serious
      - A refused part is a failed sample with its reason on a line not starting with Error.
-     - tests/test_trim.py refusal cases; the planted fault with the model bench (not built)
-     - routine side done; model bench and its fault not built
+     - the model bench (pass = 0 with the reason on a line not starting with Error, exit 0); tests/test_trim.py refusal cases; the planted fault (not built)
+     - done in the bench: 40 values at ss_cold, every one a refused sample with its reason (the signoff run of 2026-12-23 with the model bench, six samples exited on the offset extrapolation there, mended since); the planted fault waits until the nominal ss_cold part trims (fault_dr10 on pending)
    * - DR11
      - Slope DAC pass switches with 0.39 V of Vgs at ss_cold: i_ref 1.18 uA at code 32.
      - serious
@@ -99,8 +99,8 @@ names the run that gave its figures.
      - The intercept step scales with R_o; the estimate from S misses by 29 % at ss_hot.
      - serious
      - The routine trusts its measured sensitivity within a band set from the measured spread over corners.
-     - cw prints measured and estimated sensitivity at every corner
-     - measured 0.069 u a code at tt, 0.087 ss_hot, 0.050 ff_cold, 0.108 ff_hot against 0.056, 0.054, 0.049, 0.104 estimated from S; K_IC measured 2.62e-6 to 7.52e-6 V^2 over the corners, band 1.57e-6 to 1.2e-5 V^2 from that spread (the signoff run of 2026-12-23 on the tree with the split-tail driver), done
+     - cw prints measured and estimated sensitivity at every corner; the model's icpt_step_uv (model_icpt_step) and the planted fault dac_mirror
+     - K_IC measured 2.62e-6 to 4.08e-6 V^2 at the corners that reach round 1's sensitivity reading; the model's step 57.1 to 71.1 uV against 57.8 to 72.4 uV on the unit bench (the signoff run of 2026-12-23 with the model bench), met
    * - DR15
      - The FVF sink's room closes at ff_hot (-68 mV at -5 dBm).
      - serious
@@ -136,7 +136,7 @@ names the run that gave its figures.
      - serious
      - Readings of 1.0 us, rounds side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - see CI time in README
+     - 43.6 min wall and 325 min user (the signoff run of 2026-12-23 with the model bench), under 45 min but over 5 CPU-hours; the clean-clone figure is in README; open (ci_budget)
    * - DR21
      - A CM loop that steers a source beside each load cannot hold x.
      - serious
@@ -183,8 +183,8 @@ names the run that gave its figures.
      - u at 2x of tt leaves 0.6 dB of slope reach before mismatch.
      - minor
      - u within 0.6x to 1.6x of tt at every corner: the driver's degeneration in rhigh cancels the rppd corner (gm Rs / 2 = 0.75).
-     - u_spread (drv) at every corner; cw's r1_s
-     - u 0.64x to 1.57x of tt (the signoff run of 2026-12-23 on the tree with the split-tail driver), met after three recorded attempts; ss_cold still refuses the trim, round 1 S +6.2 dB over tt of which u gives +2.0 dB and the root (DR13) the rest
+     - u_spread (drv) at every corner; cw's r1_s; the model's k_rf and s_untrimmed
+     - u 0.64x to 1.57x of tt, met after three recorded attempts; ss_cold still refuses the trim, round 1 S +6.2 dB over tt of which u gives +2.0 dB and the root (DR13) the rest (the signoff run of 2026-12-23 with the model bench)
    * - R2.1
      - Round 2 can clip the -20 dBm reading and ship a part reading zero at -25 dBm.
      - serious
@@ -195,5 +195,5 @@ names the run that gave its figures.
      - Ten intercept bits cannot give both the step at the smallest u and the reach at the largest offset.
      - serious
      - Offset measured in volts against the DAC's reach at every corner.
-     - icpt_dac, icpt_step, benches/offset.sp
-     - step 57.8 to 72.4 uV against 75.3 uV (0.1 u at 0.6x of tt's 1.255 mV), met; reach +-29.5 to +-37.0 mV against systematic + 4 sigma of 70 to 81 mV (the signoff run of 2026-12-23 on the tree with the split-tail driver) and benches/offset.sp, open after three recorded attempts (icpt_reach)
+     - icpt_dac, icpt_step, the model's offset over 40 seeds, benches/offset.sp
+     - step 57.8 to 72.4 uV against 75.3 uV, met; reach +-29.5 to +-37.0 mV against systematic + 4 sigma of 58.7 mV from the model's seeds at ss_cold (the signoff run of 2026-12-23 with the model bench) and 70 to 81 mV from benches/offset.sp, open after three recorded attempts (icpt_reach)

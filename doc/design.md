@@ -46,6 +46,76 @@ The curvature constant g (law.G_CURV) is applied to the RF term only, because th
 adds its current after the squarer. The measured K_IC (out^2 a code per (21 + n)) must lie in
 law.K_IC_BAND, which is set from its measured spread over the corners.
 
+## The model
+
+The model (botrms/model.py) composes one part at one corner from its blocks' own simulations:
+
+    v_ms(P)       = v_ms0 + k_rf ( <F(a_g(P) D sin th)> - F(0) )
+    i_sig(P, ic)  = I_ota(v_ms(P)) + I_dac(ic) - I_dac(512)
+    out(P, n, ic) = R_n(i_sig(P, ic))
+
+Every simulation runs the four leaf cells wired as in the top, with a 0 V sense source in each of
+the root's two inputs, at the bench's corner and mismatch sample. Nothing is shared between
+benches or runs.
+
+| term | simulation | what it holds |
+|---|---|---|
+| F | DC sweep of a current from the reference gate into the input gate (+-110 uA) | v(msp, msn) against the gate difference, driver and squarer in place |
+| a_g, D | .ac of the line to the gates at 2.4 GHz; .ac of x against the gate difference at 1 MHz and 2.4 GHz | gate amplitude per line amplitude; the driver's droop |
+| k_rf | a 60 ns transient at -15 dBm with the averaging charged to the composition | the squarer's and driver's large-signal gain at 2.4 GHz against the composition |
+| I_ota | DC sweep of a current between msn and msp | the OTA's output current into the root against v(msp, msn), code 512 |
+| I_dac | an operating point at each code that a reading asks for | the intercept DAC's current against code 512 |
+| R_n | DC sweep of a current added at the root's input, slope DAC at code n | out against the root's whole input current |
+
+The transient would need about 0.9 us to charge the averaging from rest, which costs more than
+the rest of the model together. We start it with the filter charged to the composed value and
+take the steady state from the filter's Thevenin form, `V = v_f + rho (v_ms - v_f)`, with
+`rho = (R_o + R_f) / R_f` measured at DC by a current into the filter's far side. The two 10 ns
+windows of the transient agree within 0.03 dB. The root's output is read through out^2, which is
+nearly linear in the input current where out itself is steep.
+
+The bench `model` hands the composed readings at -20 and -10 dBm to the production routine as
+they are, verifies at the final codes, and prints the composed law at every 1 dB step. A part
+that the routine refuses is a failed sample with its reason; a part refused at verification still
+prints the law at its codes. flat, step and two_tone take their codes from the same routine on the
+model's composed readings (two rounds, not verified), which costs about 50 s of CPU against
+about 400 s for a transient round. cw builds the same model side by side with its round 1 and
+prints agree_db at its final codes. The output noise is an estimate from .noise at the operating
+point that the -25 dBm ms signal sets at DC, integrated from 10 kHz to 10 GHz. It leaves out the
+noise that the squarer mixes down from 2.4 GHz, which .noise does not see.
+
+One part costs about 50 s of CPU at tt (DC deck 12 s, the transient 10 s, .ac 5 s, a root sweep
+3 to 5 s a slope code, 2 s an intercept code), so the 40 samples at ss_cold cost about 35 min of
+CPU spread over the cores.
+
+Results of the signoff run of 2026-12-23 with the model bench:
+
+| corner | codes | law_err_db | law at -25 dBm | k_rf | offset (mV) | agreement with cw, -15 to -5 dBm |
+|---|---|---|---|---|---|---|
+| tt | 37, 494 | 0.59 | -0.59 | 0.685 | 1.37 | 0.04 to 0.16 dB |
+| ss_cold | refused (slope code -7) | no value | no value | 0.717 | 0.64 | cw refuses too |
+| ss_hot | 36, 500 | 0.36 | -0.11 | 0.673 | 0.91 | 0.03 to 0.20 dB |
+| ff_cold | 33, 499 | 0.64 | -0.64 | 0.698 | 1.05 | 0.04 to 0.18 dB (-20 dBm too) |
+| ff_hot | 80, 470 | 0.89 | +0.89 | 0.664 | 2.82 | 0.01 to 0.15 dB (-20 dBm too) |
+
+The model's trims use a third round. At tt, after two rounds, the intercept sits about 0.5 u low
+and -25 dBm reads near the root's floor, where its law is 2 to 3 dB low, and the routine refuses
+the part at verification. The third round lands 5 codes higher and is verified. cw keeps two
+rounds, because its third-round reading at -20 dBm does not settle in 1.0 us (failure notes), so
+cw's final -20 and -25 dBm readings at tt and ss_hot, and -25 dBm everywhere, give no value, and
+agree_db with them. Where both exist, the model agrees with the transistors within 0.20 dB.
+
+Over the 40 seeds at ss_cold every part is refused for the slope DAC's reach, as the nominal part
+is. The ms offset at the OTA input is 5.8 mV mean and 13.2 mV sigma over the 34 seeds that gave one
+(offset.sp gave 17.3 mV sigma with the earlier driver).
+
+The output noise estimate is 10.9 to 12.0 mV rms at the -25 dBm operating point (1.7 to 1.9 dB of
+the reading). The density at out is flat near 8 uV/sqrt(Hz) up to a few MHz and falls above about
+10 MHz. It is noise at the root's input, the pedestal's and the OTA's, amplified by the root's gain
+near its floor. This is an estimate from .noise at a DC operating point, and it has not been
+traced to its devices. Taken at face value it is about 40 times the reading noise that the routine
+needs (0.3 mV rms, trim.py), so it is the first thing to check once the root is reworked.
+
 ## botrms_core: driver and squarer
 
 The core turns the tap voltage into a mean-square current difference. An NMOS pair degenerated

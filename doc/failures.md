@@ -281,3 +281,43 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
   crosses at 1.0 to 2.3 MHz over the whole range. Cause: the core's poles at 35 nA cap the
   crossing, and a constant crossing that low slows every reading. Kept out, so that the readings
   that settle today still do; stab_root and root_settle stay open.
+
+## The model and the CI budget
+
+### botrms/model.py
+
+- **A DC current into the input gate starved the gate bias.** Pulling more than about 20 uA out
+  of the input gate through its 1.46 kohm resistor took it from the bias node, whose source
+  gives 20 uA, and the core's DC sweep fell to zero on the negative side (x and v_ms about 0
+  below -40 mV). Fix: a current from the reference gate into the input gate, so the bias node
+  carries none of it.
+- **The intercept DAC summed from bit weights was 13 LSB wrong at the middle code.** The bits
+  measured one at a time from code 0 added up 45 nA away from code 512 at tt, because the V-to-I
+  loop around them does not superpose; the model trim then aimed at the wrong code. Fix: the
+  DAC's current is taken at each code that a reading asks for, from an operating point of the
+  whole detector.
+
+- **The third trim round in cw lost every figure at tt.** With round 3 on, cw read -20 dBm at the
+  round-2 codes (slope 39, intercept 489) inside the trim; that reading moved -0.26 dB between its
+  windows at 1.0 us, and an unsettled reading stops the trim, so tt gave no law figure at all
+  (signoff run of 2026-12-23 with the model, stopped early). Cause: at those codes -20 dBm sits
+  near the root's floor, where the root is slow from rest (root_settle). Fix: round 3 stays on in
+  the model's trims, where it lands the intercept 5 codes higher, and off in cw.
+
+### botrms_dac (slope DAC reach)
+
+- **A fixed part of 10 LSB for 21, to reach ss_cold's S.** The slope DAC's reach, 148/21 in
+  i_ref, leaves ss_cold's untrimmed S 1.9 dB above the target at code 0. With 10 LSB, round 2 at
+  ss_cold still asked for code -1 (S = 4.33 V/V at 10 LSB against 4.07, model bench), because
+  the root's S stops following sqrt(i_ref) below about 20 LSB. Round 1 had to move to 16 LSB to
+  keep the highest trimmable part under out's ceiling, and there the model's trims at tt, ss_hot
+  and ff_hot landed 2.5 to 5.2 dB low at -20 dBm. i_ref also read 1.11 % high at ff_hot, code 0
+  (dac), against its 1 % rule, with the iref pin at 0.14 V. Cause: the root's law at low i_ref
+  (root_law). Reverted to 21 LSB; ss_cold stays refused.
+
+### Benches
+
+- **The supply deck counted ibias twice.** Its 20 uA came from each copy's vdd source and was
+  added again to the mean, so 1.286 mA read 20 uA high. Fix: the supply bench runs its four
+  cases as decks of their own, each with ibias drawn from vdd and nothing added (1.266 mA at tt,
+  signoff sim supply, 2026-12-23).
