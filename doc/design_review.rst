@@ -28,7 +28,7 @@ names the run that gave its figures.
      - serious
      - Quad sized for bandwidth (2 um^2 a device, two separate instances each) at gm/ID 24 behind followers three times the quad's width; 10-bit intercept DAC.
      - cw prints its codes at every corner; the model bench's offset_mv and offset_u (seeds 1 to 40 at ss_cold); benches/offset.sp
-     - ms offset 5.8 mV mean, 13.2 mV sigma over 34 seeds at ss_cold (model, the signoff run of 2026-12-23 with the model bench; six seeds gave no offset there, mended since); open with icpt_reach
+     - ms offset 4.3 mV mean, 16.2 mV sigma over 38 of the 40 seeds at ss_cold (model, .ci/run on a clean clone of a81a60e); open with icpt_reach
    * - DR3
      - cw could not give model_agree from readings taken at other codes.
      - serious
@@ -70,13 +70,13 @@ names the run that gave its figures.
      - serious
      - Readings of 1.0 us, a round's readings side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - flat, step and two_tone take their codes from the model (about 50 s of CPU against about 400 s for a round of transients); the supply's four cases run side by side; 43.6 min and 325 min of user time (the signoff run of 2026-12-23 with the model bench); see README
+     - flat, step and two_tone take their codes from the model (about 50 s of CPU against about 400 s for a round of transients); the supply's four cases run side by side; 43.1 min and 319 min of user time (.ci/run on a clean clone of a81a60e); see README
    * - DR10
      - signoff drops a row when one mismatch sample gives no value.
      - serious
      - A refused part is a failed sample with its reason on a line not starting with Error.
      - the model bench (pass = 0 with the reason on a line not starting with Error, exit 0); tests/test_trim.py refusal cases; the planted fault (not built)
-     - done in the bench: 40 values at ss_cold, every one a refused sample with its reason (the signoff run of 2026-12-23 with the model bench, six samples exited on the offset extrapolation there, mended since); the planted fault waits until the nominal ss_cold part trims (fault_dr10 on pending)
+     - done in the bench: 40 values at ss_cold, every one a refused sample with its reason (.ci/run on a clean clone of a81a60e); the planted fault waits until the nominal ss_cold part trims (fault_dr10 on pending)
    * - DR11
      - Slope DAC pass switches with 0.39 V of Vgs at ss_cold: i_ref 1.18 uA at code 32.
      - serious
@@ -136,7 +136,7 @@ names the run that gave its figures.
      - serious
      - Readings of 1.0 us, rounds side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - 43.6 min wall and 325 min user (the signoff run of 2026-12-23 with the model bench), under 45 min but over 5 CPU-hours; the clean-clone figure is in README; open (ci_budget)
+     - 43.1 min wall and 319 min user for the whole .ci/run on a clean clone of a81a60e, under 45 min but over 5 CPU-hours; open (ci_budget)
    * - DR21
      - A CM loop that steers a source beside each load cannot hold x.
      - serious
@@ -196,4 +196,4 @@ names the run that gave its figures.
      - serious
      - Offset measured in volts against the DAC's reach at every corner.
      - icpt_dac, icpt_step, the model's offset over 40 seeds, benches/offset.sp
-     - step 57.8 to 72.4 uV against 75.3 uV, met; reach +-29.5 to +-37.0 mV against systematic + 4 sigma of 58.7 mV from the model's seeds at ss_cold (the signoff run of 2026-12-23 with the model bench) and 70 to 81 mV from benches/offset.sp, open after three recorded attempts (icpt_reach)
+     - step 57.8 to 72.4 uV against 75.3 uV, met; reach +-29.5 to +-37.0 mV against systematic + 4 sigma of 69.1 mV from the model's seeds at ss_cold (.ci/run on a clean clone of a81a60e) and 70 to 81 mV from benches/offset.sp, open after three recorded attempts (icpt_reach)

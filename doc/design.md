@@ -88,7 +88,7 @@ One part costs about 50 s of CPU at tt (DC deck 12 s, the transient 10 s, .ac 5 
 3 to 5 s a slope code, 2 s an intercept code), so the 40 samples at ss_cold cost about 35 min of
 CPU spread over the cores.
 
-Results of the signoff run of 2026-12-23 with the model bench:
+Results of the signoff run of 2026-12-23 with the model bench (the clean-clone CI of a81a60e gave the same figures):
 
 | corner | codes | law_err_db | law at -25 dBm | k_rf | offset (mV) | agreement with cw, -15 to -5 dBm |
 |---|---|---|---|---|---|---|
@@ -106,8 +106,8 @@ cw's final -20 and -25 dBm readings at tt and ss_hot, and -25 dBm everywhere, gi
 agree_db with them. Where both exist, the model agrees with the transistors within 0.20 dB.
 
 Over the 40 seeds at ss_cold every part is refused for the slope DAC's reach, as the nominal part
-is. The ms offset at the OTA input is 5.8 mV mean and 13.2 mV sigma over the 34 seeds that gave one
-(offset.sp gave 17.3 mV sigma with the earlier driver).
+is. The ms offset at the OTA input is 4.3 mV mean and 16.2 mV sigma over the 38 seeds that gave one
+(.ci/run on a clean clone of a81a60e; offset.sp gave 17.3 mV sigma with the earlier driver).
 
 The output noise estimate is 10.9 to 12.0 mV rms at the -25 dBm operating point (1.7 to 1.9 dB of
 the reading). The density at out is flat near 8 uV/sqrt(Hz) up to a few MHz and falls above about
