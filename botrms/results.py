@@ -11,6 +11,7 @@ import argparse
 import csv
 import json
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -48,7 +49,7 @@ def values(out):
     found = {}
     with open(path) as f:
         for rec in csv.DictReader(f):
-            where = rec["where"].split("/")[0].split(" ")[0]
+            where = re.split(r"[/ ,]", rec["where"])[0]       # "ss_cold, mean of 40 samples"
             try:
                 found.setdefault(rec["row"], {})[where] = float(rec["value"])
             except ValueError:

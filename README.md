@@ -51,7 +51,7 @@ Run: .ci/run on a clean clone of commit a81a60e with an empty HOME (signoff run 
 | settle_up | <= 2 us | 0.262 | no value | 0.337 | 0.201 | 0.255 | open (on signoff/pending in this run) |
 | settle_down | <= 2 us | 0.449 | no value | 0.581 | 0.34 | 0.425 | open (on signoff/pending in this run) |
 | tap_z | >= 500 ohm | 1816 | 1854 | 1865 | 1785 | 1798 | met |
-| mismatch_yield | >= 0.95 share | - | no value | - | - | - | open (on signoff/pending in this run) |
+| mismatch_yield | >= 0.95 share | - | 0 | - | - | - | open (on signoff/pending in this run) |
 | supply | <= 2 mA | 1.266 | - | - | - | - | met |
 | model_agree | <= 0.3 dB | no value | no value | no value | no value | no value | open (on signoff/pending in this run) |
 | stab_cmfb | >= 45 deg | 78.99 | 79.41 | 80.39 | 77.42 | 78.4 | met |
