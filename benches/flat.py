@@ -1,7 +1,7 @@
 """flat: response at 1 GHz against 2.4 GHz at -15 dBm, same codes.
 
-Codes: the production routine on the model's composed readings at this corner (two rounds, not
-verified: botrms/model.py composes them from the blocks' own DC sweeps, .ac and a short
+Codes: the production routine on the model's composed readings at this corner (two rounds and a third
+where round 2 asks for it, not verified: botrms/model.py composes them from the blocks' own DC sweeps, .ac and a short
 transient). Both readings are 1.0 us transients read over their last 0.1 us (100 cycles at 1 GHz), settled.
 Figure: delta_db = 20 log10(out(1 GHz) / out(2.4 GHz)).
 """
@@ -15,7 +15,7 @@ from botrms import bench, trim  # noqa: E402
 
 def main():
     try:
-        result, _ = bench.trim_from_model("flat")
+        result = bench.trim_from_model("flat")
         v1, v2 = bench.parallel(lambda f: bench.read_cw(-15, result.slope, result.icpt, f=f, tag="flat_"),
                                 (1e9, 2.4e9))
     except trim.TrimError as err:
@@ -31,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as err:
-        print(f"simulation failed: {err}", flush=True)
-        sys.exit(1)
+    bench.command(main)

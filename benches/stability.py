@@ -221,8 +221,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as err:
-        print(f"simulation failed: {err}", flush=True)
-        sys.exit(1)
+    bench.command(main)

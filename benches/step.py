@@ -4,8 +4,8 @@ One transient: -20 dBm from 0 to 1.0 us (as long as a CW reading), -10 dBm to 2.
 4.0 us; the carrier's amplitude steps, its phase runs on. The final value of each step is the
 mean of out over its last 0.5 us; the settling time is the last time after the step at which
 out is more than 0.5 dB from it, and no value where out leaves the band inside that window.
-Codes: the production routine on the model's composed readings at this corner (two rounds, not
-verified).
+Codes: the production routine on the model's composed readings at this corner (two rounds and a third
+where round 2 asks for it, not verified).
 Figures: up_us, down_us.
 """
 import math
@@ -37,7 +37,7 @@ def envelope_source():
 
 def main():
     try:
-        result, _ = bench.trim_from_model("step")
+        result = bench.trim_from_model("step")
     except trim.TrimError as err:
         bench.refused(err)
         return 0
@@ -67,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as err:
-        print(f"simulation failed: {err}", flush=True)
-        sys.exit(1)
+    bench.command(main)

@@ -3,7 +3,7 @@
 2395 and 2405 MHz at -13.01 dBm each against CW at 2400 MHz and -10 dBm; each a 2.0 us
 transient read as the mean over its last 1 us (ten 10 MHz beats), settled against the window
 that ends 0.2 us earlier. Codes: the production routine on the model's composed readings at
-this corner (two rounds, not verified). Figure: delta_db = 20 log10(out(two tones) / out(CW)).
+this corner (two rounds and a third where round 2 asks for it, not verified). Figure: delta_db = 20 log10(out(two tones) / out(CW)).
 """
 import math
 import os
@@ -27,7 +27,7 @@ def reading(case, slope, icpt):
 
 def main():
     try:
-        result, _ = bench.trim_from_model("two_tone")
+        result = bench.trim_from_model("two_tone")
         v_cw, v_tones = bench.parallel(lambda k: reading(k, result.slope, result.icpt), ("cw", "tones"))
     except trim.TrimError as err:
         bench.refused(err)
@@ -42,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as err:
-        print(f"simulation failed: {err}", flush=True)
-        sys.exit(1)
+    bench.command(main)

@@ -16,6 +16,7 @@ import concurrent.futures as cf
 import math
 import os
 import pathlib
+import sys
 
 from botrms import spice
 
@@ -203,8 +204,9 @@ def trim_from_cw(bench_name, rounds=2):
 
 def trim_from_model(bench_name):
     """The production routine on the model's composed readings at this corner: two rounds and the
-    third where round 2 asks for it, the codes not verified (the bench's own readings are at other levels or frequencies). Returns the
-    TrimResult and the Model; prints the codes. The model's OutOfRange is turned into a TrimError."""
+    third where round 2 asks for it, the codes not verified (the bench's own readings are at other
+    levels or frequencies). Returns the TrimResult and prints the codes. The model's OutOfRange is
+    turned into a TrimError."""
     from botrms import law, model, trim
     header, netlist, workdir = _env()
     try:
@@ -212,8 +214,8 @@ def trim_from_model(bench_name):
     except model.ModelError as err:
         raise BenchError(str(err)) from None
     try:
-        result = trim.trim(m.out, part=f"{bench_name}@{corner()} (model)", verify=False, third_round=True,
-                           b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
+            result = trim.trim(m.out, part=f"{bench_name}@{corner()} (model)", verify=False,
+                           third_round=True, b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
     except model.OutOfRange as err:
         raise trim.TrimError(f"{bench_name}@{corner()} (model)", "the model can't compose a reading",
                              str(err)) from None
@@ -223,7 +225,17 @@ def trim_from_model(bench_name):
           flush=True)
     figure("slope_code", result.slope)
     figure("icpt_code", result.icpt)
-    return result, m
+    return result
+
+
+def command(main, errors=()):
+    """Entry of a command bench: exit with main()'s code, or print the failure and exit 1 when a
+    simulation fails (BenchError, or one of `errors`)."""
+    try:
+        sys.exit(main())
+    except (BenchError, *errors) as err:
+        print(f"simulation failed: {err}", flush=True)
+        sys.exit(1)
 
 
 def refused(err):

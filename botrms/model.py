@@ -14,8 +14,8 @@ against the composition, comes from one short transient of the whole detector at
 averaging filter starts charged to the composed value, and the steady state is taken from the
 filter's Thevenin form, V = v_f + rho (v_ms - v_f), with rho = (R_o + R_f) / R_f measured at DC.
 I_ota is the OTA's output current into the root against v(msp, msn), at intercept code 512, from
-a DC sweep of a current between msn and msp. I_dac comes from the bit weights measured one bit
-at a time. R_n is the root's output against its whole input current at slope code n, from a DC
+a DC sweep of a current between msn and msp. I_dac is the DAC's current at each code that a
+reading asks for, from an operating point. R_n is the root's output against its whole input current at slope code n, from a DC
 sweep of a current added at the root's input, with the slope DAC at code n.
 
 Every simulation runs the blocks of $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER (the
@@ -29,13 +29,12 @@ down in a way that .noise does not see).
 """
 import math
 import pathlib
-import resource
 
 import numpy as np
 from scipy import interpolate
 
 from botrms import law, spice
-from botrms.bench import ICPT_BITS, code_sources, line_source
+from botrms.bench import code_sources, line_source
 
 P_RF_CHECK = -15.0          # dBm: the transient that sets k_rf
 T_RF = 60e-9                # s: that transient; means over 40-50 and 50-60 ns (24 cycles each)
@@ -90,10 +89,9 @@ class Model:
     def __init__(self, header, netlist, workdir, vdd, tag="model"):
         self.header, self.netlist = pathlib.Path(header), pathlib.Path(netlist)
         self.workdir, self.vdd, self.tag = pathlib.Path(workdir), float(vdd), tag
-        self.root = {}                      # slope code -> (i_in, out, i_ref) of its sweep
+        self.root = {}                      # slope code -> (i_in, out) of its sweep
         self.dac = {law.ICPT_MID: 0.0}      # intercept code -> current against code 512
         self.notes = []                     # what each figure came from
-        self.cpu = {}                       # simulation -> CPU seconds
         self._dc()
         self._ac()
         self._rf()
@@ -119,15 +117,11 @@ Rterm tap 0 50
 
     def _run(self, name, text):
         folder = self.workdir / f"{self.tag}_{name}"
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             log = spice.run(text, folder, name="run", own_init=False)
             return folder, spice.results(log, folder)
         except spice.SimError as err:
             raise ModelError(str(err)) from None
-        finally:
-            end = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu[name] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
 
     @staticmethod
     def _table(folder, name, columns):
@@ -151,10 +145,8 @@ Rterm tap 0 50
         control = f"""op
 let vms = v(msp) - v(msn)
 let isg = i(vsig)
-let irf = i(vref)
 echo "RESULT vms0 $&vms"
 echo "RESULT isig0 $&isg"
-echo "RESULT iref0 $&irf"
 let cm_ms = (v(msp) + v(msn)) / 2
 let cm_f = (v({FILTER[0]}) + v({FILTER[1]})) / 2
 echo "RESULT cmms $&cm_ms"
@@ -176,7 +168,7 @@ alter irho dc=0
         missing = [k for k in need if k not in r]
         if missing:
             raise ModelError(f"DC deck gave no {missing}")
-        self.vms0, self.isig0, self.iref32 = r["vms0"], r["isig0"], r.get("iref0", math.nan)
+        self.vms0, self.isig0 = r["vms0"], r["isig0"]
         self.cm_ms, self.cm_f = r["cmms"], r["cmf"]
         dvf, dvms = r["rhovf"] - r["vms0"], r["rhovms"] - r["vms0"]
         if not dvf > dvms > 0:
@@ -256,7 +248,8 @@ echo "RESULT ghigh $&gh0"
         return float(np.mean(self.core_f(a * np.sin(theta)))) - float(self.core_f(0.0))
 
     def _rf(self):
-        predicted = self.vms0 + self.ms_composed(P_RF_CHECK)
+        composed = self.ms_composed(P_RF_CHECK)
+        predicted = self.vms0 + composed
         ics = (f".ic v(msp)={self.cm_ms + predicted / 2:.6g} v(msn)={self.cm_ms - predicted / 2:.6g} "
                f"v({FILTER[0]})={self.cm_f + predicted / 2:.6g} v({FILTER[1]})={self.cm_f - predicted / 2:.6g}")
         control = f"""tran {T_STEP} {T_RF} 0 {T_STEP}
@@ -277,7 +270,6 @@ wrdata rf.txt vms vf
             if k.sum() < 10:
                 raise ModelError(f"transient window {lo}..{hi} s holds {k.sum()} points")
             steady.append(float(np.mean(vf[k]) + self.rho * (np.mean(vms[k]) - np.mean(vf[k]))))
-        composed = self.ms_composed(P_RF_CHECK)
         self.k_rf = (steady[-1] - self.vms0) / composed
         self.rf_drift_db = 10 * math.log10((steady[-1] - self.vms0) / (steady[0] - self.vms0))
         self.notes.append(f"k_rf {self.k_rf:.4f} at {P_RF_CHECK} dBm (windows {self.rf_drift_db:+.4f} dB "
@@ -297,14 +289,11 @@ wrdata rf.txt vms vf
     def _root(self, slope):
         if slope in self.root:
             return self.root[slope]
-        control = f"""op
-let irf = i(vref)
-echo "RESULT iref $&irf"
-{_halves("iroot", ROOT_FINE_UA, "i(vsig) v(out)", "fine")}
+        control = f"""{_halves("iroot", ROOT_FINE_UA, "i(vsig) v(out)", "fine")}
 dc iroot {ROOT_COARSE_UA[0]}u {ROOT_COARSE_UA[1]}u {ROOT_COARSE_UA[2]}u
 wrdata coarse.txt i(vsig) v(out)
 """
-        folder, r = self._run(f"root_sl{slope}", self._deck(
+        folder, _ = self._run(f"root_sl{slope}", self._deck(
             f"model: root against its input current, slope code {slope}", slope, law.ICPT_MID, control,
             extra="Iroot 0 iin dc 0"))
         pieces = []
@@ -316,13 +305,13 @@ wrdata coarse.txt i(vsig) v(out)
         order = np.argsort(i_in)
         i_in, out = i_in[order], out[order]
         keep = np.concatenate([[True], np.diff(i_in) > 1e-12])
-        self.root[slope] = (i_in[keep], out[keep], r.get("iref", math.nan))
+        self.root[slope] = (i_in[keep], out[keep])
         return self.root[slope]
 
     def offset_v(self, slope=law.SLOPE_POWER_ON):
         """The part's ms offset in volts at the OTA input, at intercept 512: the root's zero, out^2
         extrapolated to 0 from its straight part (out 0.1 to 0.4 V), through the OTA's slope at rest."""
-        i_in, out, _ = self._root(slope)
+        i_in, out = self._root(slope)
         straight = (out >= 0.1) & (out <= 0.4)
         if straight.sum() < 3:
             # a large offset leaves few points in the window: the wider one serves
@@ -333,12 +322,9 @@ wrdata coarse.txt i(vsig) v(out)
         i_zero = -fit[1] / fit[0]
         return (float(self.ota_i(self.vms0)) - i_zero) / float(self.ota_i(self.vms0, 1))
 
-    def iref(self, slope):
-        return self._root(slope)[2]
-
     def out(self, p_dbm, slope, icpt):
         """The composed reading at p_dbm, 2.4 GHz, slope and intercept codes."""
-        i_in, out, _ = self._root(slope)
+        i_in, out = self._root(slope)
         i = self.i_sig(p_dbm, icpt)
         if not i_in[0] <= i <= i_in[-1]:
             raise OutOfRange(f"root input {i * 1e6:.3f} uA at {p_dbm} dBm is outside its sweep "

@@ -21,7 +21,7 @@ def composed_part(gain=1.0, droop=1.0, k_rf=1.0, vms0=0.0, offset_a=0.0):
     m.ms_range = (-0.2, 0.9)
     m.dac = {law.ICPT_MID: 0.0, law.ICPT_MID + 100: offset_a}
     i_in = np.linspace(5e-6, 6e-6, 101)
-    m.root = {n: (i_in, np.sqrt(0.1 * (i_in - 5e-6) * 1e6), math.nan) for n in (0, 32)}
+    m.root = {n: (i_in, np.sqrt(0.1 * (i_in - 5e-6) * 1e6)) for n in (0, 32)}
     return m
 
 
