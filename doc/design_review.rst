@@ -70,7 +70,7 @@ names the run that gave its figures.
      - serious
      - Readings of 1.0 us, a round's readings side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - flat, step and two_tone take their codes from the model (about 50 s of CPU against about 400 s for a round of transients); the supply's four cases run side by side; 39.5 min and 291 min of user time (.ci/run on a clean clone of a1295c5); see README
+     - flat, step and two_tone take their codes from the model (about 50 s of CPU against about 400 s for a round of transients); the supply's four cases run side by side; 37.4 min and 276 min of user time (.ci/run on a clean clone of 067789e); see README
    * - DR10
      - signoff drops a row when one mismatch sample gives no value.
      - serious
@@ -136,7 +136,7 @@ names the run that gave its figures.
      - serious
      - Readings of 1.0 us, rounds side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - 39.5 min wall and 291 min user for the whole .ci/run on a clean clone of a1295c5 (43.1 min and 319 min for a81a60e), under 45 min and near 5 CPU-hours, over the Architecture's 4; open (ci_budget)
+     - 37.4 min wall and 276 min user for the whole .ci/run on a clean clone of 067789e (39.5 and 291 for a1295c5, 43.1 and 319 for a81a60e), under 45 min and near 5 CPU-hours, over the Architecture's 4; open (ci_budget)
    * - DR21
      - A CM loop that steers a source beside each load cannot hold x.
      - serious
