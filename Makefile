@@ -1,10 +1,3 @@
-# botrmsprobe: the two commands of the README, and what they need.
-#   make sweep   the main job: CW sweep at 2.4 GHz at tt, -30 to 0 dBm, transistor level
-#   make test    pytest, then 'signoff run' of every row, then the pending list
-# Both set up what they use first (a venv of Debian's python3 with numpy, scipy, matplotlib,
-# pytest). signoff (the project's sign-off command), ngspice and the IHP SG13G2 kit under
-# $PDK_ROOT are tools of the machine.
-
 SHELL   := /bin/bash
 VENV    ?= build/venv
 PY      := $(VENV)/bin/python
@@ -15,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/mpl)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sweep test pytest signoff pending tables crossings clean
+.PHONY: setup sweep test pytest signoff pending tables crossings settling stretch clean
 
 setup: $(VENV)/.done
 $(VENV)/.done:
@@ -45,6 +38,15 @@ signoff: setup
 pending:
 	@echo "=== signoff/pending: what is open, each with its reason ==="
 	@cat signoff/pending
+
+# each level's settling from rest at the five corners, outside CI (T_READ_US in botrms/bench.py)
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+settling: setup
+	signoff sim $(CONFIG) settling --corner $(CORNERS) -j 5 --out build/settling | tee build/settling.log
+
+# the CW sweep, -30 dBm included, at every corner: the stretch row law_m30 outside CI
+stretch: setup
+	BOTRMS_JOBS=4 signoff sim $(CONFIG) sweep --corner $(CORNERS) -j 2 --out build/stretch | tee build/stretch.log
 
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
 crossings: setup

@@ -1,6 +1,4 @@
 dac: slope-DAC i_ref and bias outputs of botrms_dac into the blocks' own pins
-* Every block is instantiated on its own so that a 0 V source can sit in each of the DAC's
-* output nets; the loads are the real receiving pins (iref of the root, the ib diodes).
 .param c6=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 20u

@@ -1,12 +1,4 @@
 drv: operating point, gain and ms signal of botrms_core's driver at rest and at -25 dBm
-* pair_ua        current of each pair device at rest (the mean of the two sides)
-* cm_err_mv      x common mode minus vcm at rest
-* gain_db        tap to x differential at 2.4 GHz (.ac, line as in every bench)
-* tilt_db        driver gain at 1 GHz minus 2.4 GHz: the input high-pass tilt net of the RF poles
-* top_margin_mv  Vds - Vdsat of the top PMOS at rest
-* u_mv           ms signal at -25 dBm: the quad's mean differential current over 15 to 30 ns
-*                times the measured load resistance, which is what msp - msn settles to
-* flat_db        reading at 1 GHz over reading at 2.4 GHz, -25 dBm, from the same ms signal
 .include cells/botrmsprobe.spice
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 20u

@@ -1,9 +1,4 @@
 icpt_dac: step, reach and monotonicity of botrms_ota's intercept DAC, in volts at the OTA input
-* v_ms = 0 from 27 kohm rppd sources (the squarer's loads) about vdd - 0.3 V, iout held at 0.5 V. Every code from 0 to
-* 1023 is an operating point. A current at iout is turned into its v_ms equivalent by an rppd of
-* R_VI's own size (w=1u l=18.45u b=3) measured at R_VI's mid-scale voltages.
-* step_uv: mean step (code 0 to 1023). reach_mv: the smaller of the reaches below and above 512.
-* min_step_lsb: the smallest of the 1023 steps over the mean step (monotonic when above 0).
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd-0.3}
 XRsp cm msp 0 rppd w=1u l=103u

@@ -1,18 +1,3 @@
-"""model: the production routine on the model's composed readings, then the law in 1 dB steps.
-
-One part at the bench's corner and sample (botrms/model.py composes it from its blocks' DC
-sweeps, .ac and one short transient). The routine trims it from the composed readings at -20
-and -10 dBm, unchanged, and verifies at the final codes; the composed law at those codes gives
-the law error at every 1 dB step from -30 to -5 dBm.
-
-Figures: law_err_db (largest |error|, -25 to -5 dBm), law_err_ext_db (-30 to -5 dBm), pass (1 or
-0) with margin_db beside it (1 dB less law_err_db), the codes, the ms offset at intercept 512 in
-mV at the OTA input and in u (from the blocks, before any trim) and as round 1 finds it, the
-untrimmed S at code 32 and the slope DAC's reach about the trim's target, and the output noise at -25 dBm as an estimate from .noise. A part the routine
-refuses, or one the model can't compose, is a failed sample: pass = 0 and its reason. A part
-refused at verification still has its codes, and the law at them is printed.
-Exit 1 when a simulation fails.
-"""
 import math
 import os
 import sys

@@ -1,10 +1,4 @@
 offset: ms offset at the OTA input in volts, from the DC operating point without RF
-* botrms_dac biases botrms_core and botrms_ota as in the top (ibias 20 uA, slope code 32,
-* intercept code 512, tap terminated by the line's 50 ohm at both ends, no RF); iout feeds
-* botrms_sqrt's iin through a 0 V sense source. The root removes a 5 uA pedestal, so the current
-* offset is iout - 5 uA, turned into its v_ms equivalent by an rppd of R_VI's own size measured at
-* R_VI's mid-scale voltages.
-* vos_mv: the whole offset. vos_core_mv: msp - msn at the core's outputs. vos_ota_mv: the rest.
 Vdd vdd 0 {vdd}
 Iibias vdd ibias 20u
 Rline tap 0 50

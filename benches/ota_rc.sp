@@ -1,8 +1,4 @@
 ota_rc: time constant of botrms_ota's RC averaging and its loss at 4.8 GHz
-* The squarer's outputs are modelled as 27 kohm rppd loads about vdd - 0.3 V, so tau includes the
-* source resistance. tau_ns is the time from a 20 mV differential step on the source to 63.2 % of
-* the settled difference fp - fn. at_4g8_db is the differential gain from the source to fp - fn at
-* 4.8 GHz, the squarer's second-harmonic product. Code 512, iout held at 0.5 V.
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd-0.3}
 Vstep dm 0 dc 0 pwl(0 0 20n 0 20.1n 0.02) ac 1

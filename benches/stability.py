@@ -1,21 +1,3 @@
-"""stability: loop gain of every feedback loop by double injection, whole detector, no RF.
-
-Each loop is broken at one gate lead in a copy of the leaf-cell netlist: the gate moves to a new
-net tied to its driving node by a 0 V source, and a current source feeds the driving node. Two
-.ac runs at the same operating point give Tv = -v(drive)/v(gate) (voltage injection) and
-Ti = -(1 + i(V))/i(V) (current injection); T = (Tv Ti - 1)/(Tv + Ti + 2).
-
-The blocks are wired at the top level of the deck as in cells/botrmsprobe.spice, so that the
-V-to-I and root loops can be set over their range: a DC current between msn and msp (a bench
-stimulus standing in for the squarer's mean output) sets v_ms. The line is absent (the tap sees
-its 25 ohm), 20 uA into ibias, out into 2 pF, power-on codes unless a point says otherwise.
-
-Figures: pm_cmfb_deg, pm_fvf_deg (least of the followers), pm_vi_deg (least over v_ms from
--50 mV to 0.5 V), pm_root_deg (least over i_sig from 50 nA to 25 uA or out's ceiling, slope
-codes 0 and 127), and for each loop the least gain margin and DC loop gain (gm_*_db, dc_*_db).
-A point with no 0 dB crossing, more than one, or a DC loop gain under 20 dB gives no value for
-its loop. Exit 1 when a simulation fails.
-"""
 import os
 import pathlib
 import re

@@ -1,5 +1,3 @@
-"""Start-up time from the startup deck's waveforms: the last time after the ramp at which vcm,
-the x common mode, the OTA's output node or out is more than 5 mV from its .op value."""
 import os
 import pathlib
 import sys

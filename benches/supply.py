@@ -1,15 +1,3 @@
-"""supply: supply current at 1.2 V, typical, 27 C, the largest of four cases.
-
-Specification, Conditions (Supply current): the mean current into vdd, ibias's 20 uA included,
-over 1 us of a transient; no input and -5 dBm, with intercept code 0 and 1023, every slope bit
-on. Each case is one detector in a deck of its own (bench.deck: the line, 20 uA into ibias drawn
-from vdd, out into 2 pF), and the four run side by side. The mean is over 0.5 to 1.5 us, after
-the averaging has settled. With no input the transient's largest step is 1 ns (no carrier to
-follow); at -5 dBm it is the readings' 25 ps.
-
-Figures: idd_a_ma .. idd_d_ma (a = no input, ic 0; b = no input, ic 1023; c = -5 dBm, ic 0;
-d = -5 dBm, ic 1023) and idd_ma, the largest. Exit 1 when a simulation fails.
-"""
 import os
 import sys
 

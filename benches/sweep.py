@@ -1,14 +1,3 @@
-"""sweep: the main job. A CW sweep at 2.4 GHz from -30 to 0 dBm in 2.5 dB steps, transistor
-level, at the codes the production routine computes from its own CW readings at this corner;
-a scipy fit of the detection law through the points; a plot and a table.
-
-Run it as `make sweep` (signoff sim signoff/botrmsprobe.toml sweep --corner tt, BOTRMS_JOBS
-readings at once). Writes, each saying that this script generated it:
-  doc/plots/cw_sweep_<corner>.png    out and law error against level, fit beside the points
-  doc/cw_sweep_<corner>.md           the table, naming the run that made it
-and the table between the sweep markers in README.md (tt only).
-No row reads this bench, so 'signoff run' leaves it out.
-"""
 import datetime
 import math
 import os
@@ -21,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 from scipy.optimize import curve_fit  # noqa: E402
 
-from botrms import bench, law, trim  # noqa: E402
+from botrms import bench, law  # noqa: E402
 
 LEVELS = [-30 + 2.5 * k for k in range(13)]
 JOBS = int(os.environ.get("BOTRMS_JOBS", "8"))
@@ -47,33 +36,16 @@ def run_name():
 def main():
     c = bench.corner()
     t0 = time.time()
-    try:
-        result = bench.trim_from_cw("sweep")
-    except trim.TrimError as err:
-        bench.refused(err)
-        return 1
-    except bench.Unsettled as err:
-        bench.unsettled(err)
-        return 1
-    t_trim = time.time() - t0
-    n_trim = len(result.readings)
-    t1 = time.time()
-    volts = np.array([np.nan if v is None else v for v in
-                      bench.parallel(lambda p: bench.read_settled(p, result.slope, result.icpt, tag="sweep_"),
-                                     LEVELS, jobs=JOBS)])
-    t_levels = time.time() - t1
+    result, read, refusal = bench.trim_and_read("sweep", LEVELS, jobs=JOBS)
+    t_all = time.time() - t0
+    n_read = len(result.readings)
+    volts = np.array([np.nan if read[p] is None else read[p] for p in LEVELS])
+    if refusal is not None:
+        bench.refused(refusal)
     lv = np.array(LEVELS)
     x = np.array([bench.vrms(p) for p in LEVELS])
     settled = ~np.isnan(volts)
     err = 20 * np.log10(volts / (law.S_NOM * x))
-    v20, v10 = float(volts[LEVELS.index(-20)]), float(volts[LEVELS.index(-10)])
-    if np.isnan(v20) or np.isnan(v10):
-        print("verification: no settled reading at -20 or -10 dBm", flush=True)
-    else:
-        try:
-            trim.verify(result, v20, v10, law.ceiling(bench.vdd()))
-        except trim.TrimError as err_:
-            bench.refused(err_)
     fit_mask = (lv >= -25) & (lv <= -5) & settled
     if fit_mask.sum() < 3:
         print(f"fit: only {fit_mask.sum()} settled levels from -25 to -5 dBm", flush=True)
@@ -88,7 +60,6 @@ def main():
     bench.figure("fit_s", s)
     bench.figure("fit_b_u", b / law.U_LINE)
     bench.figure("fit_g", g)
-    bench.figure("seconds_per_trim_round", t_trim / len(result.rounds))
 
     # plot
     import matplotlib
@@ -118,18 +89,19 @@ def main():
     out_png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out_png, dpi=80)
 
+    lengths = ", ".join(f"{p:+g} dBm {bench.read_time(p) * 1e6:g} us" for p in LEVELS)
     rows = ["| line (dBm) | out (mV) | law error (dB) | fit's error (dB) |", "|---|---|---|---|"]
     rows += [f"| {p:+.1f} | {v * 1e3:.2f} | {e:+.3f} | {fe:+.3f} |" if not np.isnan(v) else
              f"| {p:+.1f} | unsettled | no value | {fe:+.3f} |" for p, v, e, fe in zip(LEVELS, volts, err, fit_err)]
     table = "\n".join([
         MARK_BEGIN,
         f"Run: {name}. Codes from the production routine on its own CW readings: slope {result.slope},"
-        f" intercept {result.icpt} ({n_trim} trim transients). Fit (scipy, -25 to -5 dBm):"
+        f" intercept {result.icpt} ({n_read} trim transients, {len(result.rounds)} rounds"
+        f"{', verified' if result.verified else ', not verified'}). Fit (scipy, -25 to -5 dBm):"
         f" S = {s:.4f} V/V, b = {b / law.U_LINE:+.3f} u, g = {g:.3f} /V^2. Each level is one"
-        f" {bench.T_READ * 1e6:g} us transient read over its last {bench.T_MEAN * 1e6:g} us and"
-        f" settled to {bench.SETTLED_DB} dB; the trim's {len(result.rounds)} rounds took {t_trim:.0f} s"
-        f" (the readings of a round side by side); the {len(LEVELS)} levels ran"
-        f" {min(JOBS, len(LEVELS))} at once and took {t_levels:.0f} s.",
+        f" transient from rest ({lengths}) read over its last {bench.T_MEAN * 1e6:g} us and"
+        f" settled to {bench.SETTLED_DB} dB; the trim and the levels took {t_all:.0f} s with the"
+        f" readings of a round side by side, {JOBS} at most at once.",
         "",
         *rows,
         MARK_END])
@@ -148,8 +120,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, trim.TrimError, bench.Unsettled) as err:
-        print(f"sweep failed: {err}", flush=True)
-        sys.exit(1)
+    # the main job fails where it can't draw the sweep
+    bench.command(main, no_value_exit=1)

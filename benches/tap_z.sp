@@ -1,6 +1,4 @@
 tap_z: shunt impedance at the tap pin at 2.4 GHz, coupling capacitor and all behind it
-* Specification, Conditions (Shunt impedance): |Z| at the tap pin at 2.4 GHz by .ac, the line
-* removed; the detector biased as in use (20 uA into ibias, power-on codes 32 and 512).
 .include cells/botrmsprobe.spice
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 20u

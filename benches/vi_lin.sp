@@ -1,12 +1,4 @@
 vi_lin: DC sweep of v_ms 0 to 0.5 V into botrms_ota, gain error of the V-to-I at iout
-* Conditions: msp/msn driven differentially about a common mode of vdd - 0.3 V (the squarer's
-* nominal level), intercept code 512 (no offset added), ib = 10 uA pushed into the pin from vdd,
-* iout held at 0.5 V (the middle of the 0.3 to 0.7 V window that botrms_sqrt's iin sits in).
-* Figure: gain_err_pct = max over 25 mV <= v <= 0.5 V of |((i(v) - i(0)) / v) * R_actual - 1| * 100,
-* R_actual = an rppd identical to R_VI (w=1u l=18.45u b=3, as in cells/botrms_ota.spice) measured
-* here with R_VI's terminal voltages at mid-scale (vdd to vdd - 0.3 V, body at vss): the V-to-I
-* must track its own resistor, not the nominal 20 kohm.
-* idd_ma: the OTA's own supply current at v_ms = 0, iout included, ib (from botrms_dac) not.
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd-0.3}
 Vdm dm 0 0

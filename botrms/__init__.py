@@ -1,1 +1,0 @@
-"""botrmsprobe: design scripts (gm/ID tables, detection law, production trim)."""

@@ -1,17 +1,3 @@
-"""Transient readings of the whole detector, for the command benches (cw, flat, step, two_tone)
-and the main job (the CW sweep), and the codes that the production routine computes for them.
-
-A reading follows the specification (Conditions of every bench, Reading): an ideal source with
-50 ohm drives the tap node, which 50 ohm terminates; 20 uA into ibias; out into 2 pF; codes at
-vdd or 0 V. The transient starts with the RF on from the operating point without RF and lasts
-T_READ; the reading is the mean of v(out) over its last T_MEAN, and it counts only when the mean
-over an equal window that ends SETTLE_GAP earlier is within SETTLED_DB of it.
-
-Under signoff, a command bench gets the corner's models in $SIGNOFF_HEADER, the leaf cells in
-$SIGNOFF_NETLIST, a run folder in $SIGNOFF_DIR and ngspice's start-up file through
-SPICE_USERINIT_DIR; the top cell comes from cells/botrmsprobe.spice. Each reading runs in a
-folder of its own, and the readings of one round run side by side.
-"""
 import concurrent.futures as cf
 import math
 import os
@@ -19,19 +5,29 @@ import pathlib
 import sys
 
 from botrms import spice
+from botrms.stimulus import ICPT_BITS, R_LINE, SLOPE_BITS, CodeError, code_sources, line_source, vrms
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "botrmsprobe.spice"
 
-T_READ = 1.0e-6      # s: one CW reading from rest; the averaging's 120 ns (ss_hot) needs 6 tau + root
+# READING LENGTH
+# T of a CW reading from rest, per corner and level: the measured settling (make settling, the
+# first time the two windows agree within SETTLED_DB and stay so) plus 0.3 us, at most 2.5 us.
+# Levels between two entries take the longer T; above -10 dBm the -10 dBm entry holds.
+T_READ_US = {
+    "tt":      {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
+    "ss_cold": {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
+    "ss_hot":  {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
+    "ff_cold": {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
+    "ff_hot":  {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
+}
+T_READ_MAX = 2.5e-6
 T_MEAN = 0.1e-6      # s: 240 cycles at 2.4 GHz, 100 at 1 GHz
 SETTLE_GAP = 0.2e-6  # s: the earlier window ends this much before the reading's
 SETTLED_DB = 0.01    # dB: the two windows' largest difference for a settled reading
 T_STEP = 25e-12      # s: trapezoidal, 17 points a 2.4 GHz cycle: the ms mean ~0.9 % low at 2.4 GHz
                      # (quadratic from 0.6 % at 20 ps, 3.1 % at 40 ps; <0.05 % at 1 GHz)
 C_LOAD = 2e-12       # F: the ADC's sample capacitor on out
-R_LINE = 50.0
-SLOPE_BITS, ICPT_BITS = 7, 10
 
 
 class BenchError(RuntimeError):
@@ -40,10 +36,6 @@ class BenchError(RuntimeError):
 
 class Unsettled(Exception):
     """A reading whose two windows differ by more than SETTLED_DB: it gives no value."""
-
-
-def vrms(p_dbm):
-    return math.sqrt(10 ** (p_dbm / 10) * 1e-3 * R_LINE)
 
 
 def _env():
@@ -56,34 +48,34 @@ def _env():
     return pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(workdir)
 
 
-def _bits(code, n, name):
-    if not (isinstance(code, int) and 0 <= code < 2 ** n):
-        raise BenchError(f"{name} code {code!r} is outside 0..{2 ** n - 1}")
-    return [(code >> k) & 1 for k in reversed(range(n))]
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "unknown")
 
 
-def code_sources(slope, icpt):
-    lines = []
-    for k, bit in zip(range(SLOPE_BITS - 1, -1, -1), _bits(slope, SLOPE_BITS, "slope")):
-        lines.append(f"Vsl{k} sl{k} 0 {'{vdd}' if bit else 0}")
-    for k, bit in zip(range(ICPT_BITS - 1, -1, -1), _bits(icpt, ICPT_BITS, "intercept")):
-        lines.append(f"Vic{k} ic{k} 0 {'{vdd}' if bit else 0}")
-    return "\n".join(lines)
+def vdd():
+    return float(os.environ["SIGNOFF_VDD"])
 
 
-def line_source(tones):
-    """Open-circuit source for the line: tones = [(p_dbm_on_the_line, f_hz), ...].
-
-    The source's open-circuit amplitude is twice the line's, 50 ohm into 50 ohm."""
-    parts = []
-    for i, (p, f) in enumerate(tones):
-        parts.append(f"Vs{i} src{i} src{i + 1} dc 0 sin(0 {2 * math.sqrt(2) * vrms(p):.9g} {f:.9g})")
-    parts.append(f"Vsend src{len(tones)} 0 dc 0")
-    return "\n".join(parts)
+def read_time(p_dbm, corner_name=None):
+    """T (s) of a CW reading at p_dbm at the corner: the entry at or below p_dbm."""
+    table = T_READ_US.get(corner_name or corner())
+    if table is None:
+        raise BenchError(f"no reading length for corner {corner_name or corner()!r}")
+    below = [p for p in table if p <= p_dbm]
+    if not below:
+        raise BenchError(f"no reading length at {p_dbm} dBm (table starts at {min(table)} dBm)")
+    t = table[max(below)] * 1e-6
+    if t > T_READ_MAX + 1e-12:
+        raise BenchError(f"reading length {t * 1e6:g} us at {p_dbm} dBm is over {T_READ_MAX * 1e6:g} us")
+    return t
 
 
 def deck(title, slope, icpt, source, tstop, measures, saves="v(out)", step=T_STEP, print_step=None):
     header, netlist, _ = _env()
+    try:
+        codes = code_sources(slope, icpt)
+    except CodeError as err:
+        raise BenchError(str(err)) from None
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -91,7 +83,7 @@ def deck(title, slope, icpt, source, tstop, measures, saves="v(out)", step=T_STE
 .option method=trap
 Vdd vdd 0 {{vdd}}
 Ibias vdd ibias dc 20u
-{code_sources(slope, icpt)}
+{codes}
 {source}
 Rsrc src0 tap {R_LINE}
 Rterm tap 0 {R_LINE}
@@ -139,8 +131,9 @@ def settled(values, name):
     return v
 
 
-def read_cw(p_dbm, slope, icpt, f=2.4e9, tstop=T_READ, t_mean=T_MEAN, tag=""):
+def read_cw(p_dbm, slope, icpt, f=2.4e9, tstop=None, t_mean=T_MEAN, tag=""):
     """Mean out (V) of one settled CW transient at p_dbm on the line."""
+    tstop = tstop or read_time(p_dbm)
     text = deck(f"cw reading {p_dbm} dBm {f / 1e9:g} GHz sl {slope} ic {icpt}", slope, icpt,
                 line_source([(p_dbm, f)]), tstop, window_means(tstop, t_mean))
     name = f"{tag}cw_{p_dbm:+.1f}dBm_{f / 1e9:g}GHz_sl{slope}_ic{icpt}"
@@ -169,30 +162,19 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def corner():
-    return os.environ.get("SIGNOFF_CORNER", "unknown")
+def print_trim(result, prefix=""):
+    figure(f"{prefix}slope_code", result.slope)
+    figure(f"{prefix}icpt_code", result.icpt)
 
 
-def vdd():
-    return float(os.environ["SIGNOFF_VDD"])
-
-
-def trim_from_cw(bench_name, rounds=2):
-    """The production routine on this bench's own CW transients at its corner (no shared results).
-
-    rounds=2 returns the TrimResult unverified: the caller reads -20 and -10 dBm at the final codes
-    among its own readings and passes them to trim.verify. rounds=1 gives round 1's codes. Prints
-    the codes and the fits as figures.
-
-    The third round stays off here. It reads -20 dBm at codes that put it near the root's floor,
-    where a 1.0 us reading from rest does not settle (tt: -0.26 dB between its windows, signoff
-    run of 2026-12-23 with the model), and an unsettled reading stops the whole trim."""
+def trim_from_cw(bench_name):
+    """The production routine's first two rounds on this bench's own CW transients (no shared
+    results); the caller reads the levels at the codes and closes the trim with trim.follow."""
     from botrms import law, trim
-    result = trim.trim(None, part=f"{bench_name}@{corner()}", verify=False, rounds=rounds,
+    result = trim.trim(None, part=f"{bench_name}@{corner()}", verify=False,
                        b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()),
                        read_many=lambda reqs: parallel(lambda r: read_cw(*r, tag="trim_"), reqs))
-    figure("slope_code", result.slope)
-    figure("icpt_code", result.icpt)
+    print_trim(result, "r2_")
     for r in result.rounds:
         figure(f"{r.name}_s", r.s)
         figure(f"{r.name}_b_u", r.b_u)
@@ -202,37 +184,72 @@ def trim_from_cw(bench_name, rounds=2):
     return result
 
 
-def trim_from_model(bench_name):
-    """The production routine on the model's composed readings at this corner: two rounds and the
-    third where round 2 asks for it, the codes not verified (the bench's own readings are at other
-    levels or frequencies). Returns the TrimResult and prints the codes. The model's OutOfRange is
-    turned into a TrimError."""
+def read_levels(levels, result, tag, jobs=None):
+    """{p_dbm: volts or None} at the result's codes, side by side."""
+    volts = parallel(lambda p: read_settled(p, result.slope, result.icpt, tag=tag), levels, jobs=jobs)
+    return dict(zip(levels, volts))
+
+
+def trim_and_read(bench_name, levels, jobs=None):
+    """Two rounds on this bench's own readings, then every level at the codes; where verification
+    on the -20 and -10 dBm readings among them asks for a third round, its codes and the levels
+    again. Returns the result, the readings at the final codes and the refusal (TrimError or None)."""
+    from botrms import law, trim
+    ceiling = law.ceiling(vdd())
+    result = trim_from_cw(bench_name)
+    read = read_levels(levels, result, "final_", jobs)
+    try:
+        trim.follow(result, read.get(-20), read.get(-10), ceiling)
+        if not result.verified:
+            print("round 3: the readings at round 2's codes asked for it", flush=True)
+            print_trim(result, "r3_")
+            read = read_levels(levels, result, "r3_final_", jobs)
+            trim.verify(result, read.get(-20), read.get(-10), ceiling)
+    except trim.TrimError as err:
+        return result, read, err
+    return result, read, None
+
+
+def model_trim(m, bench_name):
+    """The production routine on the model m's composed readings, every round it takes, not
+    verified (the bench's own readings are at other levels or frequencies)."""
     from botrms import law, model, trim
-    header, netlist, workdir = _env()
     try:
-        m = model.Model(header, netlist, workdir, vdd())
-    except model.ModelError as err:
-        raise BenchError(str(err)) from None
-    try:
-            result = trim.trim(m.out, part=f"{bench_name}@{corner()} (model)", verify=False,
-                           third_round=True, b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
+        return trim.trim(m.out, part=f"{bench_name}@{corner()} (model)", verify=False,
+                         third_round=True, b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
     except model.OutOfRange as err:
         raise trim.TrimError(f"{bench_name}@{corner()} (model)", "the model can't compose a reading",
                              str(err)) from None
     except model.ModelError as err:
         raise BenchError(str(err)) from None
-    print("codes: the production routine on the model's composed readings, not verified",
-          flush=True)
-    figure("slope_code", result.slope)
-    figure("icpt_code", result.icpt)
+
+
+def trim_from_model(bench_name):
+    """Codes for flat, step and two_tone: the production routine on this corner's model."""
+    from botrms import model
+    header, netlist, workdir = _env()
+    try:
+        m = model.Model(header, netlist, workdir, vdd())
+    except model.ModelError as err:
+        raise BenchError(str(err)) from None
+    result = model_trim(m, bench_name)
+    print("codes: the production routine on the model's composed readings, not verified", flush=True)
+    print_trim(result)
     return result
 
 
-def command(main, errors=()):
-    """Entry of a command bench: exit with main()'s code, or print the failure and exit 1 when a
-    simulation fails (BenchError, or one of `errors`)."""
+def command(main, errors=(), no_value_exit=0):
+    """Entry of a command bench. A part the routine refuses or a reading that did not settle is
+    printed and gives no value (exit no_value_exit); a failed simulation exits 1."""
+    from botrms import trim
     try:
         sys.exit(main())
+    except trim.TrimError as err:
+        refused(err)
+        sys.exit(no_value_exit)
+    except Unsettled as err:
+        unsettled(err)
+        sys.exit(no_value_exit)
     except (BenchError, *errors) as err:
         print(f"simulation failed: {err}", flush=True)
         sys.exit(1)

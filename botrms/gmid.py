@@ -1,15 +1,3 @@
-"""gm/ID tables of the kit's sg13_lv devices, built by sweeping them in ngspice.
-
-One table a device type and corner, one block of rows a channel length: the reverse short-channel
-effect moves Vth from about 0.5 V (short) to 0.2 V (long) on NMOS, so a single table would lie.
-
-    python3 -m botrms.gmid                 # writes botrms/tables/gmid_{nmos,pmos}_tt.csv
-    python3 -m botrms.gmid --corner ss --temp -40
-
-Each row is one operating point at |Vds| = 0.6 V, Vsb = 0, W = 10 um (per-um columns scale with W):
-L_um, vgs, id_ua_per_um, gm_id (1/V), gm_gds (intrinsic gain), ft_ghz (gm / 2 pi Cgg, overlap
-included), vth, vdsat, cgg_ff_per_um.
-"""
 import argparse
 import csv
 import math
@@ -19,6 +7,8 @@ import tempfile
 
 from botrms import spice
 
+# One block of rows a length: the reverse short-channel effect moves the NMOS Vth from about
+# 0.5 V (short) to 0.2 V (long), so one table for every length would mislead.
 LENGTHS_UM = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0]
 W_UM = 10.0
 VDS = 0.6

@@ -1,4 +1,3 @@
-"""Measurements the benches make on waveforms and frequency responses."""
 import numpy as np
 
 
@@ -42,6 +41,34 @@ def last_outside(t, v, target, band, t_from):
         return 0.0
     k = np.nonzero(off)[0][-1]
     return float(t[seg][k + 1] - t_from)
+
+
+def _window_means(t, v, ends, width):
+    """Mean of v over [end - width, end] for each end, by the trapezoid rule on v's own samples."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return (np.interp(ends, t, area) - np.interp(ends - width, t, area)) / width
+
+
+def reading_settles(t, v, t_mean, gap, tol_db, step=1e-9):
+    """Earliest reading length T from which every longer reading on this waveform is settled: its
+    mean over [T - t_mean, T] and the mean over the window that ends gap earlier differ by at most
+    tol_db. NoValue where the last reading is unsettled, or the waveform is too short."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or t[-1] - t[0] < t_mean + gap:
+        raise NoValue(f"waveform of {t[-1] - t[0] if t.size else 0:.4g} s is too short for the windows")
+    ends = np.arange(t[0] + t_mean + gap, t[-1] + step / 2, step)
+    ends[-1] = min(ends[-1], t[-1])
+    late = _window_means(t, v, ends, t_mean)
+    early = _window_means(t, v, ends - gap, t_mean)
+    good = (late > 0) & (early > 0)
+    drift = np.full(ends.shape, np.inf)
+    drift[good] = np.abs(20 * np.log10(late[good] / early[good]))
+    off = drift > tol_db
+    if off[-1]:
+        raise NoValue(f"unsettled at {ends[-1]:.4g} s: {drift[-1]:.4g} dB between the windows")
+    if not off.any():
+        return float(ends[0])
+    return float(ends[np.nonzero(off)[0][-1] + 1])
 
 
 # ---------------------------------------------------------------- loop gain

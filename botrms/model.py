@@ -34,7 +34,7 @@ import numpy as np
 from scipy import interpolate
 
 from botrms import law, spice
-from botrms.bench import code_sources, line_source
+from botrms.stimulus import CodeError, code_sources, line_source
 
 P_RF_CHECK = -15.0          # dBm: the transient that sets k_rf
 T_RF = 60e-9                # s: that transient; means over 40-50 and 50-60 ns (24 cycles each)
@@ -98,12 +98,16 @@ class Model:
 
     # ---------------------------------------------------------------- decks
     def _deck(self, title, slope, icpt, control, source="Vs0 src0 0 dc 0", extra=""):
+        try:
+            codes = code_sources(slope, icpt)
+        except CodeError as err:
+            raise ModelError(str(err)) from None
         return f"""{title}
 .include {self.header}
 .include {self.netlist}
 Vdd vdd 0 {{vdd}}
 Ibias vdd ibias dc 20u
-{code_sources(slope, icpt)}
+{codes}
 {source}
 Rsrc src0 tap 50
 Rterm tap 0 50

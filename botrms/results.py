@@ -1,12 +1,3 @@
-"""Write README's results table from one whole 'signoff run' of signoff/botrmsprobe.toml.
-
-    python3 -m botrms.results --run "WORDS THAT NAME THE RUN" [--out build/signoff/botrmsprobe]
-
-Reads the run's report.json (verdict, each row's item and pending reason) and spec/values.csv
-(each row's figure at each corner), and the rows from the configuration and its locked limits.
-Writes the table between the results markers of README.md, naming the run. A row with no value
-at a corner says so; nothing is filled in by hand.
-"""
 import argparse
 import csv
 import json

@@ -1,9 +1,3 @@
-"""One way to run ngspice from the project's Python: batch mode, one thread, a folder a run.
-
-Under signoff the models and the start-up file come from $SIGNOFF_HEADER and
-SPICE_USERINIT_DIR; outside it (the gm/ID sweeps) the kit's models are loaded the way IHP's own
-.spiceinit does, from a .spiceinit written beside the deck.
-"""
 import os
 import pathlib
 import re

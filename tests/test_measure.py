@@ -40,6 +40,38 @@ def test_settle_time_without_samples_or_signal_gives_no_value():
         measure.settle_time(t, np.zeros_like(t), 0.1e-6, 1e-6, 0.5, 0.5e-6)
 
 
+def _drift_db(T, tau, w=0.1e-6, gap=0.2e-6):
+    """Exact drift between the windows of a reading of 1 - exp(-t / tau)."""
+    def mean(a):
+        return 1 - tau / w * np.exp(-a / tau) * (1 - np.exp(-w / tau))
+    return 20 * np.log10(mean(T - w) / mean(T - w - gap))
+
+
+@pytest.mark.parametrize("tau", [60e-9, 120e-9])
+def test_reading_settles_where_an_exponential_drift_falls_to_0p01_db(tau):
+    t = np.linspace(0, 2.5e-6, 100001)
+    v = 0.05 * (1 - np.exp(-t / tau))
+    got = measure.reading_settles(t, v, 0.1e-6, 0.2e-6, 0.01, step=1e-10)
+    lo, hi = 0.4e-6, 2.5e-6
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if _drift_db(mid, tau) > 0.01 else (lo, mid)
+    assert got == pytest.approx(hi, abs=2e-9)
+    assert measure.reading_settles(t, 0.5 * v, 0.1e-6, 0.2e-6, 0.01, step=1e-10) == pytest.approx(got, abs=2e-10)
+
+
+def test_reading_settles_takes_the_last_excursion_and_fails_when_still_moving():
+    t = np.linspace(0, 2.5e-6, 25001)
+    v = np.full_like(t, 0.2)
+    v[(t > 1.0e-6) & (t < 1.05e-6)] = 0.25           # a late bump: settled only once it leaves both windows
+    got = measure.reading_settles(t, v, 0.1e-6, 0.2e-6, 0.01)
+    assert 1.34e-6 <= got <= 1.36e-6
+    with pytest.raises(measure.NoValue, match="unsettled"):
+        measure.reading_settles(t, 0.2 + 0.2 * t / 2.5e-6, 0.1e-6, 0.2e-6, 0.01)
+    with pytest.raises(measure.NoValue, match="too short"):
+        measure.reading_settles(t[:100], v[:100], 0.1e-6, 0.2e-6, 0.01)
+
+
 # ---------------------------------------------------------------- loop gain
 
 @pytest.mark.parametrize("a, z_in, z_out", [(7.3, 2.1, 0.9), (120.0, 1e3, 5e3), (0.5, 1.0, 1.0)])
