@@ -1,71 +1,8 @@
-"""The production trim routine: both codes from CW readings at -20 and -10 dBm.
-
-    result = trim(read, part="name")     # read(p_dbm, slope_code, icpt_code) -> out in volts
-
-`read` measures one level at one pair of codes (a transient at the corner, the model's composed
-sweeps, or a synthetic part in the tests). The readings of one round are independent: a caller
-that can take them side by side passes read_many(list of (p_dbm, slope, icpt)) -> list of volts.
-The law and the DAC laws are in botrms.law.
-
-Round 1, slope R1_SLOPE, intercept 512 + IC_PRE (a positive pre-offset of about systematic +
-    4 sigma, so that every part reads well above zero at -20 dBm; the low slope code keeps the
-    largest reading under out's ceiling). Three readings: -20 and -10 dBm, and -20 dBm again at
-    IC_SENS_STEP codes higher. Fit S1, b1 with the curvature g on the RF term,
-        out^2 = S^2 (Vrms^2 (1 - g Vrms^2) + b),
-    and measure the intercept sensitivity from the third reading,
-        delta = (b(ic1 + step) - b1) / step,   b(ic) = V20^2 / S1^2 - c20,
-    which the routine trusts (the estimate from S misses the spread of the root's R_o). The
-    measured K_IC = delta S1^2 / (21 + n) must lie in law.K_IC_BAND, the spread over corners.
-    Slope code from S1 and the DAC law S(n) ~ sqrt(21 + n), aiming at s_target(g); intercept code
-    from b1 and delta, aiming at a small positive offset R1_AIM_U so that round 2's -20 dBm
-    reading stays clear of the floor.
-Round 2, at those codes: read -20 and -10 dBm, fit S2, b2. The slope is corrected from S2 by
-    the DAC law; the intercept by secant through (code, b) of rounds 1 and 2, aiming at b = b_aim.
-    Of the slope codes +-1 and intercept codes +-2 about those, it keeps the pair whose predicted
-    law has the smallest worst error from -25 to -5 dBm, so that the two DACs' quantisation
-    residues and the known compression partly cancel instead of adding.
-rounds=1 stops after round 1 with codes aimed straight at b_aim. Round 3 (third_round=True, off
-    by default, on in the model's trims) is one more secant step, taken only where round 2 shows
-    that round 1 missed. At tt the model lands 0.5 u low after round 2, where -25 dBm reads near the
-    root's floor and verification refuses; round 3 lands 5 codes higher and is verified.
-Verification after the last code change: read -20 and -10 dBm at the final codes and refuse the
-    part when a reading's law error exceeds VERIFY_TOL_DB, when the pattern says the root stage
-    clipped, or when the law fitted through the two readings is off by more than
-    VERIFY_LAW_TOL_DB anywhere from -25 to -5 dBm. A bench that reads these levels anyway calls
-    trim(..., verify=False) and then verify(result, v20, v10) with its own readings.
-
-Errors: a reading that is not positive or NaN, a reading at out's ceiling (given ceiling_v),
-V10 <= V20, a clipped -20 dBm reading, a measured sensitivity outside its band, a code that
-would leave its range (slope 0..127, intercept 0..1023): TrimError naming the part, the reading or
-code, and why. No code is ever clipped silently; the model bench turns a TrimError into a failed
-sample (pass = 0) with its `reason`.
-
-The untrimmed-intercept figure (specification, Intercept error): b at the power-on codes, found
-from round 1 and the measured sensitivity, b0 = b1 - (ic1 - 512) delta, then expressed as the
-specification's fit without curvature would find it from readings at the power-on codes.
-
-Reading accuracy. For +-1 dB at -25 dBm on at least 0.95 of parts, the routine needs readings
-of out with at most 0.3 mV rms of noise and a resolution of 10 bits over 0 to vdd - 0.3 V
-(0.88 mV at 1.2 V) or finer. This is a synthetic figure, not a transistor one. It comes from the
-sweep in tests/test_reading_accuracy.py: 500 synthetic parts (part seed 1), S at code 32
-log-uniform over 0.6x to 1.6x of u, ms offsets normal with law.OFFSET_SIGMA_U, K_IC and g at
-their design values, each reading with Gaussian noise (seed 1000 + k for part k) and then
-quantised. The share within +-1 dB at -25 dBm, with refused parts counted as failures, is the
-same as the share over -25 to -5 dBm in every cell:
-
-    noise (mV rms)      0      0.2    0.3    0.5    1      2      5
-    12 bits, 0.22 mV    0.994  0.992  0.988  0.938  0.660  0.242  0.026
-    10 bits, 0.88 mV    0.986  0.988  0.978  0.898  0.646  0.254  0.040
-    8 bits, 3.5 mV      0.688  0.688  0.662  0.618  0.526  0.238  0.034
-
-Most of the loss is round 2 refused for a clipped -20 dBm reading. Round 1 measures the
-sensitivity over IC_SENS_STEP codes and carries it over about 420, so its aim of +1 u is missed
-by 1.3 u rms at 0.3 mV (10 bits) and 2.7 u rms at 1 mV (12 bits). Note that verification judges
--25 dBm from its own two readings with no margin for their error. At 8 bits, 4.6 % of parts
-pass it while reading down to -1.8 dB at -25 dBm.
-"""
+"""The production trim routine: slope and intercept codes from CW readings at -20 and -10 dBm."""
 import dataclasses
 import math
+
+import numpy as np
 
 from botrms import law
 from botrms.law import (CEILING_TOL_V, G_CURV, IC_PRE, IC_SENS_STEP, ICPT_CODES, ICPT_MID, K_IC,
@@ -75,15 +12,21 @@ from botrms.law import (CEILING_TOL_V, G_CURV, IC_PRE, IC_SENS_STEP, ICPT_CODES,
 P20, P10 = TRIM_LEVELS_DBM
 X20, X10 = (float(law.vrms(p)) ** 2 for p in TRIM_LEVELS_DBM)
 
-IC_SENS_MIN_CODES = 32      # shortest intercept move that round 2 turns into a secant
 R1_AIM_U = 1.0              # round 1 aims at b = +1 u: round 2 reads -20 dBm at +1.2 dB, clear of the floor
-SENS_TOL = 0.25             # round 2's secant more than 25 % off round 1's sensitivity can't be right
 CLIP_MS_FRAC = 0.10         # a -20 dBm reading carrying < 10 % of its ms signal is at the root's floor
-R3_ICPT_U = 1.0             # round 3 (when enabled) only where round 2 found the offset more than 1 u
-                            # from what round 1 predicted
-R3_SLOPE_CODES = 2          # ... or moved the slope by more than 2 codes
 VERIFY_TOL_DB = 0.5         # law error of each verification reading, -20 and -10 dBm
 VERIFY_LAW_TOL_DB = 1.0     # law fitted through them, every 1 dB step from -25 to -5 dBm
+
+# Reading accuracy the routine needs: 0.3 mV rms of noise and 10 bits over 0 to vdd - 0.3 V keep
+# 491 of the synthetic sweep's 500 parts within +-1 dB at -25 dBm (tests of reading accuracy).
+READ_NOISE_V = 0.3e-3       # rms
+READ_LSB_V = 0.88e-3        # 10 bits over 0.9 V, out's range at 1.2 V
+
+# Verification adds GUARD_SIGMAS of that reading error, carried onto the fitted law, to the law
+# error of each step (0.26 dB at -25 dBm on an exact part). Over the sweep's 500 parts at 0.3 mV
+# and 10 bits it refuses none more (9 either way) and lets none out beyond 1 dB (2 without it),
+# at the cost of 31 third rounds instead of 13. Read at 8 bits it refuses 117 instead of 89.
+GUARD_SIGMAS = 2.0
 
 
 class TrimError(ValueError):
@@ -91,7 +34,7 @@ class TrimError(ValueError):
 
     def __init__(self, part, reason, detail=""):
         self.part, self.reason, self.detail = part, reason, detail
-        self.result = None               # trim() attaches the partial TrimResult
+        self.result = None               # the partial TrimResult, attached where it is known
         super().__init__(f"trim refused part {part}: {reason}" + (f" ({detail})" if detail else ""))
 
 
@@ -101,7 +44,7 @@ class Reading:
     p_dbm: float
     slope: int
     icpt: int
-    volts: float            # as read (a refused reading too)
+    volts: object           # as read (a refused reading too)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -130,13 +73,14 @@ class TrimResult:
     k_ic_meas: float = math.nan     # the same as out^2 per code per (21 + n), to compare with K_IC
     b_poweron_g: float = math.nan   # ms offset at the power-on codes (slope 32, intercept 512), with g
     b_poweron: float = math.nan     # the same as the specification's fit (no g) would find it
-    third_round: str = "off"        # off, not needed, taken
+    third_round: str = "off"        # off, allowed, not needed, taken
     verified: bool = False
     s_final: float = math.nan       # fit through the verification readings, with g
     b_final: float = math.nan
     b_final_spec: float = math.nan  # the same readings fitted as the specification does (no g)
     verify_err_db: tuple = ()       # law error of the verification readings at -20 and -10 dBm
     verify_law_db: float = math.nan  # largest |law error| of the fitted law, -25 to -5 dBm
+    verify_guard_db: float = math.nan  # guard band at that step
     b_aim: float = 0.0              # the intercept aimed at (V^2 of Vrms^2), trim(b_aim_u=...)
 
     @property
@@ -154,20 +98,26 @@ class TrimResult:
         return law.intercept_error_db(self.b_final_spec)
 
 
-# ---------------------------------------------------------------- checks
+# CHECKS
 
 def _checked(part, step, p, n, ic, v, ceiling_v=None):
+    what = "verification reading" if step == "verify" else "reading"
     where = f"{p} dBm at slope {n}, icpt {ic}, {step}"
-    try:
-        v = float(v)
-    except (TypeError, ValueError):
-        raise TrimError(part, f"reading at {p} dBm is not a number", f"{v!r} at {where}") from None
+    if v is None:
+        raise TrimError(part, f"{what} at {p} dBm did not settle", f"no value at {where}")
+
+    # Text and bool are refused, not converted, because float() would read "0.05" or True as a
+    # number and hide a broken reader.
+    if isinstance(v, bool) or not isinstance(v, (int, float, np.floating)):
+        raise TrimError(part, f"{what} at {p} dBm is not a number",
+                        f"{v!r} ({type(v).__name__}) at {where}")
+    v = float(v)
     if math.isnan(v) or math.isinf(v):
-        raise TrimError(part, f"reading at {p} dBm is {v}", where)
+        raise TrimError(part, f"{what} at {p} dBm is {v}", where)
     if v <= 0:
-        raise TrimError(part, f"reading at {p} dBm is not positive ({v:.4g} V)", where)
+        raise TrimError(part, f"{what} at {p} dBm is not positive ({v:.4g} V)", where)
     if ceiling_v is not None and v >= ceiling_v - CEILING_TOL_V:
-        raise TrimError(part, f"reading at {p} dBm is at out's ceiling ({v:.4g} V)",
+        raise TrimError(part, f"{what} at {p} dBm is at out's ceiling ({v:.4g} V)",
                         f"{where}; ceiling {ceiling_v:.3f} V")
     return v
 
@@ -204,11 +154,6 @@ def _spec_frame(s, b, g):
     return law.fit_two_point(v20, v10, g=0.0)[1]
 
 
-def _slope_code(part, rnd, s_t):
-    return _code(part, "slope", law.slope_code_for(rnd.s, rnd.slope, s_t), SLOPE_CODES,
-                 f"{rnd.name}: S = {rnd.s:.3f} V/V at code {rnd.slope}, target {s_t:.3f} V/V")
-
-
 def _flattest(s_of_n, b_of_ic, n0, ic0, g):
     """Among slope codes n0 +- 1 and intercept codes ic0 +- 2 in range, the pair whose predicted
     law (S, b and the curvature g) has the smallest largest |law error| from -25 to -5 dBm."""
@@ -226,20 +171,64 @@ def _flattest(s_of_n, b_of_ic, n0, ic0, g):
     return pick
 
 
-# ---------------------------------------------------------------- the routine
+def _guard_db(v20, v10, s, b, g):
+    """GUARD_SIGMAS of the stated reading error carried onto the fitted law at each step, in dB.
+
+    The fit interpolates out^2 between the readings, out_p^2 = (1 - w) V20^2 + w V10^2 with
+    w = (c_p - c20) / (c10 - c20), so a reading error dV moves out_p^2 by 2 w V dV."""
+    sigma = GUARD_SIGMAS * math.hypot(READ_NOISE_V, READ_LSB_V / math.sqrt(12.0))
+    c20, c10 = law.compressed(X20, g), law.compressed(X10, g)
+    guard = []
+    for p in STEP_LEVELS_DBM:
+        c = law.compressed(float(law.vrms(p)) ** 2, g)
+        w = (c - c20) / (c10 - c20)
+        spread = 2.0 * sigma * math.hypot((1.0 - w) * v20, w * v10)
+        guard.append(10.0 / math.log(10.0) * spread / (s * s * (c + b)))
+    return guard
+
+
+# NEXT CODES
+
+def _next_codes(result, rnd):
+    """Slope from the round's own S by the DAC law; intercept from its b with the sensitivity
+    measured in round 1; then the flattest neighbouring pair."""
+    part, g, sens, b_aim = result.part, result.g, result.sens_meas, result.b_aim
+    n = _code(part, "slope", law.slope_code_for(rnd.s, rnd.slope, law.s_target(g)), SLOPE_CODES,
+              f"{rnd.name}: S = {rnd.s:.3f} V/V at code {rnd.slope},"
+              f" target {law.s_target(g):.3f} V/V")
+
+    def s_of_n(code):
+        return rnd.s * law.slope_gain(code) / law.slope_gain(rnd.slope)
+
+    def b_of_ic(code):
+        return rnd.b + (code - rnd.icpt) * sens - b_aim
+
+    ic = _code(part, "intercept", round(rnd.icpt - (rnd.b - b_aim) / sens), ICPT_CODES,
+               f"{rnd.name}: offset {rnd.b / U_LINE:+.2f} u at code {rnd.icpt},"
+               f" {sens / U_LINE:.4f} u/code")
+    return _flattest(s_of_n, b_of_ic, n, ic, g)
+
+
+# ROUNDS
 
 class _Session:
     def __init__(self, read, read_many, part, g, b_aim, ceiling_v):
         self.read, self.read_many, self.part, self.g = read, read_many, part, g
-        self.b_aim, self.ceiling_v = b_aim, ceiling_v
+        self.ceiling_v = ceiling_v
         self.result = TrimResult(part=part, g=g, b_aim=b_aim)
 
+    def take(self, requests):
+        """Readings side by side where the caller can, as read (not checked or recorded)."""
+        if self.read_many is None:
+            return [self.read(*r) for r in requests]
+        volts = list(self.read_many(list(requests)))
+        if len(volts) != len(requests):
+            raise TrimError(self.part, f"{len(volts)} readings returned for {len(requests)} requested",
+                            f"requests {requests}")
+        return volts
+
     def batch(self, step, requests):
-        """Readings of one round, side by side where the caller can; checked in order."""
-        if self.read_many is not None:
-            volts = list(self.read_many(list(requests)))
-        else:
-            volts = [self.read(*r) for r in requests]
+        volts = self.take(requests)
         for (p, n, ic), v in zip(requests, volts):
             self.result.readings.append(Reading(step, p, n, ic, v))
         return [_checked(self.part, step, p, n, ic, v, self.ceiling_v)
@@ -257,59 +246,44 @@ class _Session:
         v20, v10 = self.batch(name, [(P20, n, ic), (P10, n, ic)])
         return self.fit(name, n, ic, v20, v10)
 
-    def next_codes(self, prev, cur, sens_fallback):
-        """Slope from cur's own S by the DAC law; intercept by secant through prev and cur (the
-        fallback sensitivity where the move is too short); then the flattest neighbouring pair."""
-        s_t = law.s_target(self.g)
-        n = _slope_code(self.part, cur, s_t)
-        sens = sens_fallback
-        if abs(cur.icpt - prev.icpt) >= IC_SENS_MIN_CODES:
-            sens = (prev.b - cur.b) / (prev.icpt - cur.icpt)
-            if not (1 - SENS_TOL) < sens / sens_fallback < (1 + SENS_TOL):
-                raise TrimError(self.part, f"intercept sensitivity {cur.name} can't be right",
-                                f"{sens / U_LINE:.4f} u/code between codes {prev.icpt} and {cur.icpt},"
-                                f" {sens_fallback / U_LINE:.4f} u/code before")
-
-        def s_of_n(code):
-            return cur.s * law.slope_gain(code) / law.slope_gain(cur.slope)
-
-        def b_of_ic(code):
-            return cur.b + (code - cur.icpt) * sens - self.b_aim
-
-        ic = _code(self.part, "intercept", round(cur.icpt - (cur.b - self.b_aim) / sens), ICPT_CODES,
-                   f"{cur.name}: offset {cur.b / U_LINE:+.2f} u at code {cur.icpt},"
-                   f" {sens / U_LINE:.4f} u/code")
-        n, ic = _flattest(s_of_n, b_of_ic, n, ic, self.g)
-        return n, ic, sens
+    def verification(self):
+        res = self.result
+        return self.take([(P20, res.slope, res.icpt), (P10, res.slope, res.icpt)])
 
 
-def trim(read, part="part", *, g=G_CURV, k_ic=K_IC, ic_pre=IC_PRE, third_round=False, verify=True,
+def trim(read, part="part", *, g=G_CURV, k_ic=K_IC, ic_pre=IC_PRE, third_round=True, verify=True,
          b_aim_u=0.0, read_many=None, ceiling_v=None, rounds=2):
     """Trim one part from CW readings at -20 and -10 dBm; return a TrimResult or raise TrimError.
 
     read(p_dbm, slope_code, icpt_code) -> volts; read_many(requests) -> volts, side by side.
     g: the curvature constant of the fit; k_ic: the design intercept constant (only for the
     estimate printed beside the measurement); ic_pre: round 1's pre-offset in codes;
-    third_round: allow a third round where round 2 shows it is needed; verify: read -20 and
-    -10 dBm again at the final codes and check them; b_aim_u: the fitted intercept to aim at, in
-    u, and the low-end deficit the law is then judged with; ceiling_v: out's ceiling at the
-    supply of use (vdd - 0.3 V), a reading at it is refused; rounds: 2, or 1 for round 1's codes.
+    third_round: allow round 3 where verification finds the law off; verify: read -20 and
+    -10 dBm at the final codes and verify them (verify=False leaves that to follow() and
+    verify()); b_aim_u: the fitted intercept to aim at, in u, and the low-end deficit the law is
+    then judged with; ceiling_v: out's ceiling at the supply of use (vdd - 0.3 V), a reading at it
+    is refused; rounds: 2, or 1 for round 1's codes.
     """
     if not (0 < ic_pre and ICPT_MID + ic_pre + IC_SENS_STEP <= ICPT_CODES[-1]):
         raise ValueError(f"ic_pre = {ic_pre} leaves no room for the sensitivity reading")
     if rounds not in (1, 2):
         raise ValueError(f"rounds = {rounds}: 1 or 2")
     ses = _Session(read, read_many, part, g, b_aim_u * U_LINE, ceiling_v)
+    ses.result.third_round = "allowed" if third_round and rounds == 2 else "off"
     try:
-        return _rounds(ses, k_ic, ic_pre, third_round, verify and rounds == 2, rounds)
+        _rounds(ses, k_ic, ic_pre, rounds)
+        if verify and rounds == 2:
+            follow(ses.result, *ses.verification(), ceiling_v)
+            if not ses.result.verified:
+                _verify(ses.result, *ses.verification(), ceiling_v)
+        return ses.result
     except TrimError as err:
         err.result = ses.result          # what was read and fitted before the refusal
         raise
 
 
-def _rounds(ses, k_ic, ic_pre, third_round, verify, rounds):
+def _rounds(ses, k_ic, ic_pre, rounds):
     part, g, res = ses.part, ses.g, ses.result
-    s_t = law.s_target(g)
 
     # round 1: low slope code, positive pre-offset, sensitivity reading above it
     n1, ic1 = R1_SLOPE, ICPT_MID + ic_pre
@@ -329,48 +303,35 @@ def _rounds(ses, k_ic, ic_pre, third_round, verify, rounds):
     res.b_poweron = _spec_frame(r1.s * law.slope_gain(law.SLOPE_POWER_ON) / law.slope_gain(n1),
                                 res.b_poweron_g, g)
 
-    n2 = _slope_code(part, r1, s_t)
+    # codes of round 2
+    s_t = law.s_target(g)
+    n2 = _code(part, "slope", law.slope_code_for(r1.s, n1, s_t), SLOPE_CODES,
+               f"r1: S = {r1.s:.3f} V/V at code {n1}, target {s_t:.3f} V/V")
     ic_zero = round(ic1 - r1.b / res.sens_meas)
     _code(part, "intercept", ic_zero, ICPT_CODES,
           f"r1: offset {r1.b_u:+.2f} u at code {ic1}, {res.sens_meas / U_LINE:.4f} u/code;"
           f" about {res.b_poweron_u:+.1f} u at power-on")
     if rounds == 1:
-        ic = _code(part, "intercept", round(ic1 - (r1.b - ses.b_aim) / res.sens_meas), ICPT_CODES,
-                   f"r1: offset {r1.b_u:+.2f} u at code {ic1}")
-        res.slope, res.icpt = n2, ic
-        return res
+        res.slope = n2
+        res.icpt = _code(part, "intercept", round(ic1 - (r1.b - res.b_aim) / res.sens_meas),
+                         ICPT_CODES, f"r1: offset {r1.b_u:+.2f} u at code {ic1}")
+        return
     ic_r1 = min(ICPT_CODES[-1], round(ic1 - (r1.b - R1_AIM_U * U_LINE) / res.sens_meas))
 
-    # round 2: slope by the DAC law from its own S, intercept by secant
+    # round 2
     r2 = ses.round("r2", n2, ic_r1)
-    n_f, ic_f, sens = ses.next_codes(r1, r2, res.sens_meas)
-
-    # round 3: only when enabled and round 2's correction says it is needed
-    if third_round:
-        missed_u = abs(r2.b - (r1.b + (ic_r1 - ic1) * res.sens_meas)) / U_LINE
-        if missed_u > R3_ICPT_U or abs(n_f - n2) > R3_SLOPE_CODES:
-            r3 = ses.round("r3", n_f, ic_f)
-            n_f, ic_f, _ = ses.next_codes(r2, r3, sens)
-            res.third_round = "taken"
-        else:
-            res.third_round = "not needed"
-    res.slope, res.icpt = n_f, ic_f
-
-    if verify:
-        v20, v10 = ses.batch("verify", [(P20, n_f, ic_f), (P10, n_f, ic_f)])
-        res.readings[-2:] = []
-        return _verify(res, v20, v10, ses.ceiling_v)
-    return res
+    res.slope, res.icpt = _next_codes(res, r2)
 
 
-def verify(result, v20, v10, ceiling_v=None):
-    """Check readings at -20 and -10 dBm taken at the result's final codes.
+# VERIFICATION
 
-    Records them in result.readings (step "verify"), fills the final fit and returns the result
-    with verified = True, or raises TrimError: a bad reading, V10 <= V20, a clipped -20 dBm
-    reading, a reading's law error beyond VERIFY_TOL_DB, or the law fitted through the two
-    readings beyond VERIFY_LAW_TOL_DB at any 1 dB step from -25 to -5 dBm.
-    """
+def _judge(result, v20, v10, ceiling_v):
+    """Check the readings at the final codes and fit them. Returns the fit and the refusal for a
+    law that is off (None when it is not); raises TrimError for a reading that is bad."""
+    if len(result.rounds) < 2:
+        raise ValueError(f"part {result.part}: verification needs the codes of round 2 (trim(rounds=2))")
+    if result.verified:
+        raise ValueError(f"part {result.part}: already verified")
     part, n, ic, g = result.part, result.slope, result.icpt, result.g
     result.readings += [Reading("verify", P20, n, ic, v20), Reading("verify", P10, n, ic, v10)]
     v20 = _checked(part, "verify", P20, n, ic, v20, ceiling_v)
@@ -378,28 +339,95 @@ def verify(result, v20, v10, ceiling_v=None):
     _pair(part, "verify", n, ic, v20, v10)
     s, b = law.fit_two_point(v20, v10, g)
     _clear_of_floor(part, "verify", n, ic, b, v20, v10, g)
-    e20, e10 = law.law_error_db(v20, P20), law.law_error_db(v10, P10)
-    for p, e in ((P20, e20), (P10, e10)):
+    fit = dict(v20=v20, v10=v10, s=s, b=b, e20=law.law_error_db(v20, P20),
+               e10=law.law_error_db(v10, P10))
+
+    # each reading
+    for p, e in ((P20, fit["e20"]), (P10, fit["e10"])):
         if abs(e) > VERIFY_TOL_DB:
-            raise TrimError(part, f"law error {e:+.2f} dB at {p} dBm after trim",
-                            f"slope {n}, icpt {ic}; tolerance +-{VERIFY_TOL_DB} dB")
+            return fit, TrimError(part, f"law error {e:+.2f} dB at {p} dBm after trim",
+                                  f"slope {n}, icpt {ic}; tolerance +-{VERIFY_TOL_DB} dB")
+
+    # the fitted law at every step, with the guard band
     p_lo = STEP_LEVELS_DBM[0]
     b_low = b - result.b_aim          # the expected ms offset at the bottom of the range
     if law.compressed(float(law.vrms(p_lo)) ** 2, g) + b_low <= 0:
-        raise TrimError(part, f"fitted law reads zero at {p_lo} dBm after trim",
-                        f"slope {n}, icpt {ic}; offset {b_low / U_LINE:+.2f} u")
+        return fit, TrimError(part, f"fitted law reads zero at {p_lo} dBm after trim",
+                              f"slope {n}, icpt {ic}; offset {b_low / U_LINE:+.2f} u")
     errs = law.law_error_db(law.law_out(STEP_LEVELS_DBM, s, b_low, g), STEP_LEVELS_DBM)
-    i = max(range(len(errs)), key=lambda k: abs(errs[k]))
-    if abs(errs[i]) > VERIFY_LAW_TOL_DB:
-        raise TrimError(part, f"fitted law {errs[i]:+.2f} dB at {STEP_LEVELS_DBM[i]} dBm after trim",
-                        f"slope {n}, icpt {ic}; S = {s:.3f} V/V, offset {b / U_LINE:+.2f} u;"
-                        f" tolerance +-{VERIFY_LAW_TOL_DB} dB")
-    result.s_final, result.b_final = s, b
-    result.b_final_spec = law.fit_two_point(v20, v10, g=0.0)[1]
-    result.verify_err_db = (e20, e10)
-    result.verify_law_db = float(abs(errs[i]))
+    guard = _guard_db(v20, v10, s, b_low, g)
+    k = max(range(len(errs)), key=lambda j: abs(errs[j]) + guard[j])
+    fit.update(law_db=float(abs(errs[k])), guard_db=guard[k])
+    if abs(errs[k]) + guard[k] > VERIFY_LAW_TOL_DB:
+        return fit, TrimError(part, f"fitted law {errs[k]:+.2f} dB at {STEP_LEVELS_DBM[k]} dBm after trim",
+                              f"slope {n}, icpt {ic}; S = {s:.3f} V/V, offset {b / U_LINE:+.2f} u;"
+                              f" guard band {guard[k]:.2f} dB, tolerance +-{VERIFY_LAW_TOL_DB} dB")
+    return fit, None
+
+
+def _accept(result, fit):
+    result.s_final, result.b_final = fit["s"], fit["b"]
+    result.b_final_spec = law.fit_two_point(fit["v20"], fit["v10"], g=0.0)[1]
+    result.verify_err_db = (fit["e20"], fit["e10"])
+    result.verify_law_db, result.verify_guard_db = fit["law_db"], fit["guard_db"]
     result.verified = True
+    if result.third_round == "allowed":
+        result.third_round = "not needed"
     return result
 
 
+def _refuse(result, err):
+    err.result = result
+    raise err
+
+
+def verify(result, v20, v10, ceiling_v=None):
+    """Check readings at -20 and -10 dBm taken at the result's final codes.
+
+    Records them in result.readings (step "verify"), fills the final fit and returns the result
+    with verified = True, or raises TrimError: a reading that is missing (None) or bad,
+    V10 <= V20, a clipped -20 dBm reading, a reading's law error beyond VERIFY_TOL_DB, or the
+    law fitted through the two readings beyond VERIFY_LAW_TOL_DB, less its guard band, at any
+    1 dB step from -25 to -5 dBm. It never takes a round.
+    """
+    try:
+        fit, refusal = _judge(result, v20, v10, ceiling_v)
+    except TrimError as err:
+        _refuse(result, err)
+    if refusal is not None:
+        _refuse(result, refusal)
+    return _accept(result, fit)
+
+
 _verify = verify
+
+
+def follow(result, v20, v10, ceiling_v=None):
+    """Verify the readings at the final codes, or turn them into round 3.
+
+    Where they pass, as verify(), the result comes back verified. Where only the law is off and a
+    third round is allowed and not yet taken, the two readings become round 3's, the result gets
+    new codes, verified False and third_round "taken", and the caller reads -20 and -10 dBm again
+    at them and calls verify(). A bad reading, or a law that is off with no round left, raises
+    TrimError, and so does a round 3 that would keep the codes.
+    """
+    try:
+        fit, refusal = _judge(result, v20, v10, ceiling_v)
+        if refusal is None:
+            return _accept(result, fit)
+        if result.third_round != "allowed":
+            raise refusal
+
+        # round 3 from the verification readings
+        for k in (-2, -1):
+            result.readings[k] = dataclasses.replace(result.readings[k], step="r3")
+        r3 = Round("r3", result.slope, result.icpt, fit["s"], fit["b"])
+        result.rounds.append(r3)
+        result.third_round = "taken"
+        codes = _next_codes(result, r3)
+        if codes == (result.slope, result.icpt):
+            raise TrimError(result.part, refusal.reason, refusal.detail + "; round 3 keeps these codes")
+        result.slope, result.icpt = codes
+        return result
+    except TrimError as err:
+        _refuse(result, err)

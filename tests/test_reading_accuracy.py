@@ -8,6 +8,7 @@ import pytest
 from botrms import law
 from synthetic import SyntheticPart
 from botrms.law import S_NOM, STEP_LEVELS_DBM, law_error_db
+from botrms import trim as routine
 from botrms.trim import TrimError, trim
 
 VDD = 1.2
@@ -144,6 +145,11 @@ def test_a_part_read_by_an_8_bit_adc_is_refused_or_within_1_db(name):
     assert max(abs(true_errors(part, res))) <= TOL_DB
 
 
+def test_the_routine_states_the_needed_accuracy():
+    assert routine.READ_NOISE_V == pytest.approx(NEED_NOISE_MV * 1e-3)
+    assert routine.READ_LSB_V == pytest.approx(FULL_SCALE_V / 2 ** NEED_BITS, rel=0.01)
+
+
 def test_quantisation_alone_changes_readings_by_at_most_half_an_lsb():
     part = SyntheticPart(b_u=3.0)
     reader = ProductionReader(part, bits=10)
@@ -187,13 +193,13 @@ def test_a_missing_or_garbled_reading_is_refused(value, index):
     with pytest.raises(TrimError) as info:
         trim(Garbled(part, index, value), part="G1", ceiling_v=FULL_SCALE_V)
     assert info.value.part == "G1"
-    assert "not a number" in info.value.reason or "nan" in info.value.reason
+    expected = {None: "did not settle", "": "not a number", "0.1a3": "not a number",
+                "OVERRANGE": "not a number"}.get(value, "is nan")
+    assert expected in info.value.reason
+    assert info.value.reason.startswith("verification" if index >= 5 else "reading")
     assert info.value.result.readings[index].volts is value
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the reading check converts with float(),"
-                   " which parses a numeric string, so a reading that reaches the routine as text"
-                   " is taken as its number instead of being refused")
 @pytest.mark.parametrize("index", [0, 5])
 def test_a_reading_returned_as_text_is_refused(index):
     part = SyntheticPart(b_u=2.0)
@@ -205,8 +211,9 @@ def test_a_reading_returned_as_text_is_refused(index):
         volts = reader(p_dbm, slope_code, icpt_code)
         return f"{volts:.5f}" if len(calls) - 1 == index else volts
 
-    with pytest.raises(TrimError):
+    with pytest.raises(TrimError, match="is not a number") as info:
         trim(as_text, part="G2", ceiling_v=FULL_SCALE_V)
+    assert info.value.result.readings[index].volts == info.value.detail.split("'")[1]
 
 
 # ---------------------------------------------------------------- YIELD AGAINST READING ACCURACY
@@ -244,9 +251,42 @@ def test_parts_accepted_at_the_needed_accuracy_are_within_1_db():
             assert cell.escaped <= 0.01, (noise, bits, cell)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: verification holds the fitted law to +-1 dB at"
-                   " -25 dBm with no margin for the error of its two readings, so an 8-bit ADC"
-                   " (3.5 mV LSB) lets parts out that are beyond -1 dB at -25 dBm")
 def test_parts_accepted_at_8_bits_are_within_1_db():
     for noise in (0.0, 0.2, 0.3):
         assert sweep()[noise, 8].escaped <= 0.01, (noise, sweep()[noise, 8])
+
+
+# ---------------------------------------------------------------- COST OF THE GUARD BAND
+
+def counts(noise_mv, bits, count=SWEEP_PARTS):
+    """(refused, escaped, third rounds) over the sweep's parts at one reading accuracy."""
+    refused = escaped = third = 0
+    for k, part in enumerate(draw_parts(count)):
+        try:
+            res = trim_as_read(part, noise_mv, bits, NOISE_SEED + k, name=f"guard{k}")
+        except TrimError as err:
+            refused += 1
+            third += err.result.third_round == "taken"
+            continue
+        third += res.third_round == "taken"
+        escaped += max(abs(true_errors(part, res))) > TOL_DB
+    return refused, escaped, third
+
+
+@pytest.mark.parametrize("noise_mv, bits, with_guard, without_guard", [
+    (NEED_NOISE_MV, NEED_BITS, (9, 0, 31), (9, 2, 13)),
+    (0.0, 8, (117, 0, 198), (89, 4, 162)),
+])
+def test_cost_of_the_guard_band(noise_mv, bits, with_guard, without_guard, monkeypatch):
+    """The figures beside trim.GUARD_SIGMAS: at the needed accuracy the guard refuses no more
+    parts and lets none out beyond 1 dB (2 without it), at the price of 18 more third rounds."""
+    assert counts(noise_mv, bits) == with_guard
+    monkeypatch.setattr(routine, "GUARD_SIGMAS", 0.0)
+    assert counts(noise_mv, bits) == without_guard
+
+
+if __name__ == "__main__":
+    table = sweep()
+    print(f"{'noise (mV rms)':<16}" + "".join(f"{n:>7g}" for n in SWEEP_NOISE_MV))
+    for bits in SWEEP_BITS:
+        print(f"{f'{bits} bits':<16}" + "".join(f"{table[n, bits].yield_m25:7.3f}" for n in SWEEP_NOISE_MV))

@@ -3,13 +3,15 @@ DR4, DR5; second review, case 1). The synthetic part follows the fitted law exac
 stage that clips at a floor (tests/synthetic.py); offsets are in u = Vrms(-25 dBm)^2."""
 import math
 
+import numpy as np
 import pytest
 
 from botrms import law
 from synthetic import SyntheticPart
 from botrms.law import (G_CURV, ICPT_CODES, ICPT_MID, K_IC, SLOPE_CODES, STEP_LEVELS_DBM, U_LINE,
                         law_error_db, law_out)
-from botrms.trim import R1_AIM_U, X20, TrimError, trim, verify
+from botrms import trim as routine
+from botrms.trim import R1_AIM_U, X20, TrimError, follow, trim, verify
 
 SIGMA_U = law.OFFSET_SIGMA_U                     # 10 u (architecture, Budgets)
 REACH_MISS = pytest.mark.xfail(strict=False, reason="listed miss: with K_IC as measured (3.16e-6 V^2) the"
@@ -66,7 +68,7 @@ def test_dr1_parts_at_every_offset_trim(n_sigma):
     assert [(r.p_dbm, r.slope, r.icpt) for r in res.readings] == rec.calls
     # the power-on offset comes back from the rounds and the measured sensitivity
     assert res.b_poweron_g / U_LINE == pytest.approx(n_sigma * SIGMA_U, abs=0.01)
-    assert res.third_round == "off"
+    assert res.third_round == "not needed"
 
 
 @pytest.mark.parametrize("n_sigma", [0.0, 1.1, pytest.param(4.0, marks=DR1_REACH_MISS)])
@@ -208,32 +210,159 @@ def test_verify_refuses_a_law_that_fails_at_minus_25_with_readings_inside_tolera
         verify(res, v20, v10)
 
 
-class BowedDac(SyntheticPart):
-    """A part whose intercept DAC bows: code 512 + d acts as 512 + d + beta d^2 / 512."""
+class KinkedDac(SyntheticPart):
+    """A part whose intercept DAC steps `factor` times harder above code `knee`, where round 1
+    measures its sensitivity."""
 
-    def __init__(self, beta, **kw):
+    def __init__(self, knee, factor, **kw):
         super().__init__(**kw)
-        self.beta = beta
+        self.knee, self.factor = knee, factor
 
-    def read(self, p, n, ic):
-        d = ic - ICPT_MID
-        return super().read(p, n, ICPT_MID + d + self.beta * d * d / ICPT_MID)
-
-
-def test_a_bowed_intercept_dac_is_refused_by_verification_and_fixed_by_round_3():
-    """24 codes (1.9 u) of bow: round 2's secant misses, verification refuses the part (never
-    shipped wrong); with the third round allowed, round 2 shows the miss and round 3 fixes it."""
-    part = BowedDac(0.05, b_u=3 * SIGMA_U)
-    err = refusal(part.read, "after trim")
-    assert err.result is not None and err.result.readings[-1].step == "verify"
-    res = trim(part.read, part="bow", third_round=True)
-    assert res.third_round == "taken" and [r.name for r in res.rounds] == ["r1", "r2", "r3"]
-    assert max(abs(e) for e in law_errors(part, res)) <= TOL_EXACT_DB
+    def b_at(self, icpt_code):
+        below = min(icpt_code, self.knee) - ICPT_MID
+        above = max(icpt_code - self.knee, 0)
+        return self.b + (below + self.factor * above) * self.delta
 
 
-def test_third_round_is_not_taken_where_round_2_shows_no_need():
-    res = trim(SyntheticPart(b_u=-11.0).read, part="r3", third_round=True)
+def test_round_2_intercept_from_round_1_sensitivity_not_the_secant():
+    """20 % more sensitivity above code 900: round 2 lands 5.1 u high, and its correction uses
+    round 1's measured sensitivity (code 525), not the secant through round 1 (code 514)."""
+    part = KinkedDac(900, 1.2)
+    res = trim(part.read, part="kink", verify=False)
+    r1, r2 = res.rounds
+    assert res.sens_meas == pytest.approx(1.2 * part.delta, rel=1e-6)
+    assert (r2.icpt, round(r2.b_u, 2)) == (589, 5.10)
+    secant = (r1.b - r2.b) / (r1.icpt - r2.icpt)
+    from_meas = round(r2.icpt - r2.b / res.sens_meas)
+    from_secant = round(r2.icpt - r2.b / secant)
+    assert (from_meas, from_secant) == (525, 514)
+    assert abs(res.icpt - from_meas) <= 1
+
+
+def test_verification_that_finds_the_law_off_takes_round_3_from_its_readings():
+    """The kinked part of the test above: at 524 it reads +0.79 u, verification refuses the law,
+    and those readings become round 3, which lands on 514 (+0.13 u) and is verified."""
+    part = KinkedDac(900, 1.2)
+    rec = Recorder(part.read)
+    res = trim(rec, part="kink")
+    assert res.verified and res.third_round == "taken"
+    assert [(r.name, r.icpt) for r in res.rounds] == [("r1", 959), ("r2", 589), ("r3", 524)]
+    assert res.rounds[2].b_u == pytest.approx(part.b_at(524) / U_LINE, rel=1e-6)
+    assert res.icpt == 514 and part.b_at(res.icpt) / U_LINE == pytest.approx(0.132, abs=0.001)
+    assert [r.step for r in res.readings] == ["r1", "r1", "sens", "r2", "r2", "r3", "r3",
+                                              "verify", "verify"]
+    assert [(r.p_dbm, r.slope, r.icpt) for r in res.readings] == rec.calls
+    assert max(abs(e) for e in law_errors(part, res)) <= 1.0
+
+
+def _at_codes(part, res, gain_db=0.0):
+    return [part.read(p, res.slope, res.icpt) * 10 ** (gain_db / 20) for p in law.TRIM_LEVELS_DBM]
+
+
+def test_follow_hands_round_3_to_the_caller_and_verify_closes_it():
+    part = KinkedDac(900, 1.2)
+    res = trim(part.read, part="kink", verify=False)
+    assert res.third_round == "allowed" and (res.slope, res.icpt) == (34, 524)
+    assert follow(res, *_at_codes(part, res), law.ceiling(1.2)) is res
+    assert not res.verified and res.third_round == "taken" and res.icpt == 514
+    verify(res, *_at_codes(part, res), law.ceiling(1.2))
+    assert res.verified
+    assert res == trim(part.read, part="kink")
+
+
+def test_follow_verifies_a_part_that_needs_no_third_round():
+    part = SyntheticPart(b_u=5.0)
+    res = trim(part.read, part="good", verify=False)
+    codes = (res.slope, res.icpt)
+    assert follow(res, *_at_codes(part, res)).verified
+    assert res.third_round == "not needed" and (res.slope, res.icpt) == codes
+    assert [r.step for r in res.readings[-2:]] == ["verify", "verify"] and len(res.rounds) == 2
+
+
+def test_follow_takes_no_fourth_round():
+    part = KinkedDac(900, 1.2)
+    res = trim(part.read, part="kink", verify=False)
+    follow(res, *_at_codes(part, res))
+    with pytest.raises(TrimError, match="law error [+]0.93 dB at -20 dBm after trim") as info:
+        follow(res, *_at_codes(part, res, gain_db=0.6))
+    assert info.value.result is res and len(res.rounds) == 3 and res.icpt == 514
+
+
+def test_follow_refuses_where_the_third_round_is_off():
+    part = KinkedDac(900, 1.2)
+    res = trim(part.read, part="kink", verify=False, third_round=False)
+    with pytest.raises(TrimError, match="law error [+]1.13 dB at -20 dBm after trim"):
+        follow(res, *_at_codes(part, res))
+    assert res.third_round == "off" and len(res.rounds) == 2
+
+
+@pytest.mark.parametrize("bad, match", [((None, 0.3), "verification reading at -20 dBm did not settle"),
+                                        ((0.09, None), "verification reading at -10 dBm did not settle"),
+                                        ((0.09, math.nan), "verification reading at -10 dBm is nan"),
+                                        ((2e-3, 0.28), "root stage clipped at -20 dBm (verify)")])
+def test_a_bad_verification_reading_is_refused_and_takes_no_round(bad, match):
+    for check in (follow, verify):
+        res = trim(SyntheticPart(b_u=5.0).read, part="P8", verify=False)
+        with pytest.raises(TrimError) as info:
+            check(res, *bad)
+        assert info.value.reason == match and "P8" in str(info.value)
+        assert info.value.result is res and not res.verified
+        assert res.third_round == "allowed" and len(res.rounds) == 2
+
+
+def test_an_unsettled_verification_reading_stops_the_whole_trim():
+    part = SyntheticPart(b_u=5.0)
+    calls = []
+
+    def read(p, n, ic):
+        calls.append(p)
+        return None if len(calls) == 7 else part.read(p, n, ic)
+
+    refusal(read, "verification reading at -10 dBm did not settle")
+
+
+def test_round_3_that_keeps_the_codes_refuses_at_once(monkeypatch):
+    """With ten times the guard band, every step of an exact part fails on the guard alone:
+    round 3 finds the same codes, so the part is refused without reading them again."""
+    monkeypatch.setattr(routine, "GUARD_SIGMAS", 20.0)
+    part = SyntheticPart()
+    rec = Recorder(part.read)
+    err = refusal(rec, "fitted law")
+    assert "round 3 keeps these codes" in err.detail and len(rec.calls) == 7
+    assert err.result.third_round == "taken"
+
+
+def test_third_round_is_not_taken_where_verification_passes():
+    res = trim(SyntheticPart(b_u=-11.0).read, part="r3")
     assert res.third_round == "not needed" and len(res.rounds) == 2
+
+
+# ---------------------------------------------------------------- guard band
+
+def test_the_guard_band_is_two_sigma_of_the_stated_reading_error():
+    """0.3 mV rms and a 0.88 mV LSB on an exact part at the target: 0.26 dB at -25 dBm, 0.03 dB
+    at -5 dBm."""
+    s_t = law.s_target(G_CURV)
+    v20, v10 = (law_out(p, s_t, 0.0, G_CURV) for p in law.TRIM_LEVELS_DBM)
+    guard = routine._guard_db(v20, v10, s_t, 0.0, G_CURV)
+    assert guard[0] == pytest.approx(0.262, abs=0.002)
+    assert guard[-1] == pytest.approx(0.026, abs=0.002)
+
+
+@pytest.mark.parametrize("b_u, accepted, guard_sigmas", [(-0.160, True, 2.0), (-0.206, False, 2.0),
+                                                         (-0.206, True, 0.0)])
+def test_verification_holds_the_law_inside_its_guard_band(b_u, accepted, guard_sigmas, monkeypatch):
+    """-0.60 dB at -25 dBm passes with the guard; -0.85 dB only passes without it."""
+    monkeypatch.setattr(routine, "GUARD_SIGMAS", guard_sigmas)
+    res = _unverified(SyntheticPart())
+    s_t = law.s_target(G_CURV)
+    v20, v10 = (law_out(p, s_t, b_u * U_LINE, G_CURV) for p in law.TRIM_LEVELS_DBM)
+    if accepted:
+        assert verify(res, v20, v10).verified
+        return
+    with pytest.raises(TrimError, match="fitted law -0.85 dB at -25 dBm after trim") as info:
+        verify(res, v20, v10)
+    assert "guard band 0.32 dB" in info.value.detail
 
 
 # ---------------------------------------------------------------- bad inputs: each a TrimError
@@ -253,8 +382,27 @@ def test_a_nan_reading_is_refused():
             "reading at -10 dBm is nan")
 
 
-def test_a_reading_that_is_not_a_number_is_refused():
-    refusal(lambda p, n, ic: None, "not a number")
+@pytest.mark.parametrize("value", ["0.05", b"0.05", True, [0.05], object()])
+def test_a_reading_that_is_not_a_number_is_refused(value):
+    err = refusal(lambda p, n, ic: value, "reading at -20 dBm is not a number")
+    assert err.result.readings[0].volts is value
+
+
+def test_a_reading_that_is_none_did_not_settle():
+    refusal(lambda p, n, ic: None, "reading at -20 dBm did not settle")
+
+
+def test_numpy_and_integer_readings_count():
+    part = SyntheticPart(b_u=5.0)
+    exact = trim(part.read, part="np")
+    as_numpy = trim(lambda p, n, ic: np.float32(part.read(p, n, ic)), part="np")
+    assert as_numpy.verified and (as_numpy.slope, as_numpy.icpt) == (exact.slope, exact.icpt)
+    with pytest.raises(TrimError, match="V10 <= V20"):
+        trim(lambda p, n, ic: 1, part="int")
+
+
+def test_read_many_returning_too_few_readings_is_refused():
+    refusal(None, "2 readings returned for 3 requested", read_many=lambda reqs: [0.1, 0.2])
 
 
 def test_v10_not_above_v20_is_refused():
