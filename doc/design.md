@@ -35,16 +35,100 @@ windows differ by about 4.34 e^(-(T - 0.25 us)/tau) (1 - e^(-0.2 us/tau)) dB, so
 slowest corner of the averaging) needs T >= 0.86 us plus the root's own settling. The two-tone
 readings last 2.0 us and average over their last 1.0 us.
 
-The production routine reads round 1 at slope 12 and intercept 512 + 447 (a pre-offset of about
-24 u at S = 4) with its three readings side by side: -20 and -10 dBm, and -20 dBm again 64 codes
-higher for the intercept sensitivity. Slope 12 keeps the largest round-1 reading 0.1 V under
-out's ceiling (vdd - 0.3 V) for the highest S that the slope DAC can still trim with +4 sigma of
-offset at 1.08 V (pytest). Round 2 reads -20 and -10 dBm at the codes of round 1; its own S gives
-the slope by the DAC law, and the secant of rounds 1 and 2 gives the intercept.
+The production routine (botrms/trim.py) sets both codes from CW readings at -20 and -10 dBm in
+two rounds, and a third where verification asks for it. The readings of one round are independent
+and run side by side. Every round fits `out^2 = S^2 (Vrms^2 (1 - g Vrms^2) + b)` exactly through
+its two readings, with the curvature constant g (law.G_CURV) on the RF term only, because the
+intercept DAC adds its current after the squarer.
 
-The curvature constant g (law.G_CURV) is applied to the RF term only, because the intercept DAC
-adds its current after the squarer. The measured K_IC (out^2 a code per (21 + n)) must lie in
-law.K_IC_BAND, which is set from its measured spread over the corners.
+Round 1 reads at slope 12 and intercept 512 + 447, a pre-offset of about 24 u at S = 4 that keeps
+every part well above zero at -20 dBm. It takes three readings: -20 and -10 dBm, and -20 dBm again
+64 codes higher for the intercept sensitivity. Slope 12 keeps the largest round-1 reading 0.1 V
+under out's ceiling (vdd - 0.3 V) for the highest S that the slope DAC can still trim with
++4 sigma of offset at 1.08 V (pytest). The measured K_IC (out^2 a code per (21 + n)) must lie in
+law.K_IC_BAND, which is set from its measured spread over the corners. The slope code comes from
+S and the DAC law, aimed at s_target(g). The intercept code comes from b and the measured
+sensitivity, aimed at +1 u so that round 2's -20 dBm reading stays clear of the root's floor.
+
+Round 2 reads -20 and -10 dBm at those codes. Its own S gives the slope by the DAC law, and its own
+b with round 1's measured sensitivity gives the intercept, aimed at b_aim (law.B_AIM_U on the
+benches). We do not take a secant through round 1's point, because round 1's pre-offset passes
+through every ms-domain compression (the V-to-I, the root's law at its top currents) and the secant
+would carry it into round 2's step. Of the slope codes +-1 and intercept codes +-2 about the
+result, the routine keeps the pair whose predicted law has the smallest worst error from -25 to
+-5 dBm, so that the quantisation residues of the two DACs and the known compression partly cancel.
+
+### Verification and the third round
+
+Verification reads -20 and -10 dBm at the final codes and applies these checks in order:
+
+| check | limit | on failure |
+|---|---|---|
+| the reading exists | a value (None is a reading that did not settle) | refused |
+| the reading is a number | int or float (numpy floating too), never text or bool | refused |
+| the reading can be right | finite, positive, 20 mV or more under out's ceiling | refused |
+| the output grows | V10 > V20 | refused |
+| the root stage is clear of its floor | 10 % or more of the ms signal at -20 dBm | refused |
+| law error of each reading | +-0.5 dB | round 3 |
+| fitted law at every 1 dB step, -25 to -5 dBm, widened by the guard band | +-1 dB | round 3 |
+
+The guard band is 2 sigma of the reading error that the routine needs (below), carried from the two
+readings onto the fitted law at each step. On an exact part at the target it is 0.26 dB at -25 dBm
+and 0.03 dB at -5 dBm, since the fit extrapolates below -20 dBm.
+
+When only the law is off, the two verification readings become round 3's. Round 3 sets new codes
+in the same way as round 2, and the part is verified once more at them. There is no fourth round,
+and a round 3 that would keep the codes refuses the part at once. A bench that takes the
+verification readings itself (cw reads every level at the final codes side by side) calls the
+routine in three steps:
+
+    result = trim.trim(None, part=..., verify=False, read_many=..., ceiling_v=...)
+    trim.follow(result, v20, v10, ceiling_v)    # verified, or round 3 taken and new codes set
+    trim.verify(result, v20, v10, ceiling_v)    # only where follow left result.verified False
+
+trim() with verify=True does the same with its own readings, and third_round=False turns round 3
+off. result.rounds holds r1, r2 and r3 where it was taken, and result.readings every reading in
+order with its step (r1, sens, r2, r3, verify).
+
+A code that would leave its range, or a reading that can't be right, is a TrimError that names the
+part, the reading or code, and why. No code is clipped silently. The model bench turns a TrimError
+into a failed sample (pass = 0) with its reason.
+
+The untrimmed intercept (the specification's Intercept error) is b at the power-on codes, found
+from round 1 and the measured sensitivity as b0 = b1 - (ic1 - 512) delta, and then expressed as
+the specification's fit without curvature would find it from readings at the power-on codes.
+
+### Reading accuracy
+
+For +-1 dB at -25 dBm on at least 0.95 of parts, the routine needs readings of out with at most
+0.3 mV rms of noise and a resolution of 10 bits over 0 to vdd - 0.3 V (0.88 mV at 1.2 V) or finer.
+This is a synthetic figure, not a transistor one. It comes from a sweep over 500 synthetic parts
+(part seed 1) with S at code 32 log-uniform over 0.6x to 1.6x of u, ms offsets normal with a
+sigma of 10 u, and K_IC and g at their design values. Each reading gets Gaussian noise (seed
+1000 + k for part k) and is then quantised. The table gives the share of parts within +-1 dB at
+-25 dBm, with refused parts counted as failures. In every cell it equals the share within +-1 dB
+over -25 to -5 dBm (`PYTHONPATH=. python tests/test_reading_accuracy.py` on commit 6e66e62,
+2026-12-24).
+
+| noise (mV rms) | 0 | 0.2 | 0.3 | 0.5 | 1 | 2 | 5 |
+|---|---|---|---|---|---|---|---|
+| 12 bits, 0.22 mV | 0.994 | 0.992 | 0.990 | 0.944 | 0.742 | 0.344 | 0.064 |
+| 10 bits, 0.88 mV | 0.986 | 0.988 | 0.982 | 0.924 | 0.720 | 0.342 | 0.062 |
+| 8 bits, 3.5 mV | 0.766 | 0.746 | 0.712 | 0.676 | 0.552 | 0.340 | 0.062 |
+
+Most of the loss is round 2 refused for a clipped -20 dBm reading. Round 1 measures the
+sensitivity over 64 codes and carries it over about 420, so its aim of +1 u is missed by 1.3 u rms
+at 0.3 mV and 10 bits and by 2.8 u rms at 1 mV and 12 bits (same sweep and commit).
+
+The guard band costs few parts at the accuracy the routine needs. Over the same 500 parts
+(`python -m pytest tests/test_reading_accuracy.py -k cost` on commit 6e66e62, 2026-12-24):
+
+| readings | guard band | refused | accepted beyond 1 dB | third rounds |
+|---|---|---|---|---|
+| 0.3 mV, 10 bits | 2 sigma | 9 | 0 | 31 |
+| 0.3 mV, 10 bits | none | 9 | 2 | 13 |
+| no noise, 8 bits | 2 sigma | 117 | 0 | 198 |
+| no noise, 8 bits | none | 89 | 4 | 162 |
 
 ## The model
 
