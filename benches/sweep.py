@@ -1,7 +1,5 @@
 import datetime
-import math
 import os
-import pathlib
 import subprocess
 import sys
 import time

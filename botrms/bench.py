@@ -211,15 +211,20 @@ def trim_and_read(bench_name, levels, jobs=None):
 
 
 def model_trim(m, bench_name):
-    """The production routine on the model m's composed readings, every round it takes, not
-    verified (the bench's own readings are at other levels or frequencies)."""
+    """The production routine on the model m's composed readings, verified on them, a third round
+    where verification asks for it. A part refused at verification keeps its codes (the bench's
+    own readings are at other levels or frequencies), and the refusal is printed."""
     from botrms import law, model, trim
+    part = f"{bench_name}@{corner()} (model)"
     try:
-        return trim.trim(m.out, part=f"{bench_name}@{corner()} (model)", verify=False,
-                         third_round=True, b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
+        return trim.trim(m.out, part=part, b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
+    except trim.TrimError as err:
+        if err.result is None or not any(r.step == "verify" for r in err.result.readings):
+            raise
+        print(f"model's codes not verified: {err.reason} ({err.detail})", flush=True)
+        return err.result
     except model.OutOfRange as err:
-        raise trim.TrimError(f"{bench_name}@{corner()} (model)", "the model can't compose a reading",
-                             str(err)) from None
+        raise trim.TrimError(part, "the model can't compose a reading", str(err)) from None
     except model.ModelError as err:
         raise BenchError(str(err)) from None
 
@@ -233,7 +238,7 @@ def trim_from_model(bench_name):
     except model.ModelError as err:
         raise BenchError(str(err)) from None
     result = model_trim(m, bench_name)
-    print("codes: the production routine on the model's composed readings, not verified", flush=True)
+    print("codes: the production routine on the model's composed readings", flush=True)
     print_trim(result)
     return result
 
