@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/mpl)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup sweep test pytest signoff pending tables crossings settling stretch clean
+.PHONY: setup sweep test pytest signoff pending tables crossings settling budget stretch clean
 
 setup: $(VENV)/.done
 $(VENV)/.done:
@@ -43,6 +43,10 @@ pending:
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 settling: setup
 	signoff sim $(CONFIG) settling --corner $(CORNERS) -j 5 --out build/settling | tee build/settling.log
+
+# the error budget from the model at the five corners, outside CI (doc/design.md, Error budget)
+budget: setup
+	signoff sim $(CONFIG) budget --corner $(CORNERS) -j 5 --out build/budget | tee build/budget.log
 
 # the CW sweep, -30 dBm included, at every corner: the stretch row law_m30 outside CI
 stretch: setup

@@ -28,12 +28,23 @@ power-on 512 adds nothing.
 
 ## Readings and trim
 
-A reading is a transient of T_READ = 1.0 us from the operating point without RF, read as the mean
-of out over its last 0.1 us (240 cycles at 2.4 GHz). It counts only when the mean over the window
-that ends 0.2 us earlier agrees within 0.01 dB. For a first-order averaging from rest the two
-windows differ by about 4.34 e^(-(T - 0.25 us)/tau) (1 - e^(-0.2 us/tau)) dB, so tau = 97 ns (the
-slowest corner of the averaging) needs T >= 0.86 us plus the root's own settling. The two-tone
-readings last 2.0 us and average over their last 1.0 us.
+A reading is a transient from the operating point without RF, read as the mean of out over its
+last 0.1 us (240 cycles at 2.4 GHz). It counts only when the mean over the window that ends
+0.2 us earlier agrees within 0.01 dB. Its length T is set per corner and level in
+bench.T_READ_US: the measured settling of that level from rest (`make settling`, the earliest T
+from which every longer reading on a 2.5 us waveform is settled) plus 0.3 us, and at most 2.5 us.
+For a first-order averaging from rest the two windows differ by about
+4.34 e^(-(T - 0.25 us)/tau) (1 - e^(-0.2 us/tau)) dB, so tau = 97 ns needs T >= 0.86 us before
+the root's own settling from rest is added. The two-tone readings last 2.0 us and average over
+their last 1.0 us.
+
+SETTLING_TABLE
+
+cw and the main job's sweep take the first two rounds on their own readings, read every level at
+the codes side by side, and close the trim with `trim.follow` on the -20 and -10 dBm readings
+among them. Where verification asks for a third round, the levels are read again at its codes.
+cw also trims the model of the same part and prints its codes beside its own (model_slope_code,
+model_icpt_code).
 
 The production routine (botrms/trim.py) sets both codes from CW readings at -20 and -10 dBm in
 two rounds, and a third where verification asks for it. The readings of one round are independent
@@ -162,8 +173,9 @@ The bench `model` hands the composed readings at -20 and -10 dBm to the producti
 they are, verifies at the final codes, and prints the composed law at every 1 dB step. A part
 that the routine refuses is a failed sample with its reason; a part refused at verification still
 prints the law at its codes. flat, step and two_tone take their codes from the same routine on the
-model's composed readings (two rounds, not verified), which costs about 50 s of CPU against
-about 400 s for a transient round. cw builds the same model side by side with its round 1 and
+model's composed readings, verified on them with a third round where verification asks for it
+(a part refused there keeps its codes, and the bench prints the refusal), which costs about 50 s
+of CPU against about 400 s for a transient round. cw builds the same model side by side with its round 1 and
 prints agree_db at its final codes. The output noise is an estimate from .noise at the operating
 point that the -25 dBm ms signal sets at DC, integrated from 10 kHz to 10 GHz. It leaves out the
 noise that the squarer mixes down from 2.4 GHz, which .noise does not see.
