@@ -19,14 +19,5 @@ def reading(case, slope, icpt):
     return bench.settled(bench.run(text, name), name)
 
 
-def main():
-    result = bench.trim_from_model("two_tone")
-    v_cw, v_tones = bench.parallel(lambda k: reading(k, result.slope, result.icpt), ("cw", "tones"))
-    bench.figure("out_cw_v", v_cw)
-    bench.figure("out_tones_v", v_tones)
-    bench.figure("delta_db", 20 * math.log10(v_tones / v_cw))
-    return 0
-
-
 if __name__ == "__main__":
-    bench.command(main)
+    bench.command(lambda: bench.compare("two_tone", reading, ("tones", "cw")))

@@ -243,6 +243,17 @@ def trim_from_model(bench_name):
     return result
 
 
+def compare(bench_name, read, labels):
+    """Two readings at the model's codes side by side: out_<label>_v of each and
+    delta_db = 20 log10(first / second)."""
+    result = trim_from_model(bench_name)
+    values = parallel(lambda label: read(label, result.slope, result.icpt), labels)
+    for label, v in zip(labels, values):
+        figure(f"out_{label}_v", v)
+    figure("delta_db", 20 * math.log10(values[0] / values[1]))
+    return 0
+
+
 def command(main, errors=(), no_value_exit=0):
     """Entry of a command bench. A part the routine refuses or a reading that did not settle is
     printed and gives no value (exit no_value_exit); a failed simulation exits 1."""
