@@ -4,10 +4,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
-from botrms import bench, measure  # noqa: E402
+from botrms import bench, law, measure  # noqa: E402
 
-LEVELS = (-30, -25, -20, -15, -10, -5)
-T_LONG = bench.T_READ_MAX
+# -30 dBm is a stretch level read only outside CI, at the longest T allowed
+LEVELS = law.LEVELS_DBM
+T_LONG = 2.2e-6
 
 
 def waveform(p_dbm, slope, icpt):
@@ -34,7 +35,7 @@ def main():
         tail = v[t >= T_LONG - bench.T_MEAN].mean()
         bench.figure(f"out_m{-p}_v", tail)
         bench.figure(f"settle_m{-p}_us", t_set * 1e6)
-        bench.figure(f"t_m{-p}_us", min(T_LONG, t_set + 0.3e-6) * 1e6)
+        bench.figure(f"t_m{-p}_us", min(bench.T_READ_MAX, t_set + 0.3e-6) * 1e6)
     return 0
 
 
