@@ -11,8 +11,8 @@ XCcn fn vss cap_cmim w=5.8u l=5.8u
 * BIAS
 XMb0c ib vbnc nb vss sg13_lv_nmos w=8u l=1u ; cascode: the diode's Vds equals the pedestal copy's
 XMb0 nb ib vss vss sg13_lv_nmos w=16u l=16u ng=4 ; ib diode, 2.5 uA a finger
-XMnbp vbp ib vss vss sg13_lv_nmos w=8u l=16u ng=2
-XMbp vbp vbp vdd vdd sg13_lv_pmos w=80u l=4u ng=4 ; 1.3 uA a 20/4 finger, shared by every vbp copy
+XMnbp vbp ib vss vss sg13_lv_nmos w=32u l=16u ng=8 ; 20 uA: vbp settles in 0.5 to 0.7 us after the ramp
+XMbp vbp vbp vdd vdd sg13_lv_pmos w=320u l=4u ng=16 ; 16 fingers of 1.3 uA at 20/4: gm for the 1000 um of gate on vbp
 XMnbpc vbpc ib vss vss sg13_lv_nmos w=4u l=16u
 XMbpc vbpc vbpc vdd vdd sg13_lv_pmos w=7u l=8u ; fold nodes about vdd - 0.17 V
 XMnbpo vbpo ib vss vss sg13_lv_nmos w=4u l=16u
@@ -23,8 +23,8 @@ XRbnc nbr vss vss rppd w=0.5u l=35u b=3 ; 73 kohm: holds Mo's Vds near 0.19 V at
 XMpbncf vbncf vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=2
 XMbncf vbncf vbncf nbf vss sg13_lv_nmos w=6u l=1u ; fold cascode replica at its density
 XRbncf nbf vss vss rppd w=0.5u l=40u b=3 ; 83 kohm: the fold mirror's Vds near 0.21 V at every corner
-XMpbt vbt vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=2 ; 2.6 uA into the tail diode
-XMbt vbt vbt vss vss sg13_lv_nmos w=32u l=16u ng=4 ; tail diode at an eighth of the ib density
+XMpbt vbt vbp vdd vdd sg13_lv_pmos w=160u l=4u ng=8 ; 10.4 uA into the tail diode
+XMbt vbt vbt vss vss sg13_lv_nmos w=128u l=16u ng=16 ; tail diode at an eighth of the ib density, gm to settle the tails' 4096 um^2
 XMpvr vref vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=2
 XMvr vref vref vss vss sg13_lv_nmos w=4u l=8u ; DAC steering reference
 
@@ -73,8 +73,8 @@ XMpo po1 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XMpoc iout vbpo po1 vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * INTERCEPT DAC
-XMnbd vbd ib vss vss sg13_lv_nmos w=4u l=16u
-XMdb vbd vbd vdd vdd sg13_lv_pmos w=24.3u l=16u ng=81 ; 81 units: 32 nA a unit
+XMnbd vbd ib vss vss sg13_lv_nmos w=16u l=16u ng=4
+XMdb vbd vbd vdd vdd sg13_lv_pmos w=97.2u l=16u ng=324 ; 324 units: 32 nA a unit, and 10.4 uA slews the 100 pF of unit gates after the ramp
 XU9 x9 vbd vdd vdd sg13_lv_pmos w=153.6u l=16u ng=512 ; unit 0.3/16, 4.8 um^2
 XU8 x8 vbd vdd vdd sg13_lv_pmos w=76.8u l=16u ng=256
 XU7 x7 vbd vdd vdd sg13_lv_pmos w=38.4u l=16u ng=128
@@ -87,6 +87,7 @@ XU1 x1 vbd vdd vdd sg13_lv_pmos w=0.6u l=16u ng=2
 XU0 x0 vbd vdd vdd sg13_lv_pmos w=0.3u l=16u
 * The extra unit is always dumped, so the offset is (code - 512) units.
 XUx xx vbd vdd vdd sg13_lv_pmos w=0.3u l=16u
+
 XSA9 dd ic9 x9 vdd sg13_lv_pmos w=76.8u l=0.5u ng=512
 XSB9 do vref x9 vdd sg13_lv_pmos w=76.8u l=0.5u ng=512
 XSA8 dd ic8 x8 vdd sg13_lv_pmos w=38.4u l=0.5u ng=256

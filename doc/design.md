@@ -511,6 +511,68 @@ parts were the Mo/Mo2 copy, the fold mirror, the fold sources and the tails, 2 t
 The copy and the mirror were then enlarged. The OTA's share and the pedestal mirrors of botrms_dac
 (2.9 mV) add under 1 mV to the total sigma.
 
+### Start-up
+
+From a supply ramp the OTA's output current has to come within about 10 nA of its operating
+point before ims and out settle, because at rest the root sees only the difference between
+i_ms and its own pedestal (tens of nA). That is 0.2 % of 5 uA, so every bias leg of the OTA must
+settle to a fraction of a percent, not just conduct. In the first cut three legs had no
+start-up path and were slow:
+
+- vbp, the PMOS master: 5.2 uA in its diode against about 1000 um of L 4 gate (the fold
+  sources, M2p and every bias copy), about 0.5 us of time constant.
+- vbt, the tails' diode: 2.6 uA against 4600 um^2 of L 16 gate, fed from vbp and slewed up
+  from vss. The tail current moves the balance of rr and ra far more during the ramp than at
+  DC. With every other bias held in a scratch run, ra - rr was 5.4 mV for 9.4 mV of vbt at
+  2 us, against 1.3 mV for 25 mV in an .op.
+- vbd, the intercept DAC bias: 2.6 uA of master against about 100 pF of unit gates in weak
+  inversion. The ramp left it near vdd and Mnbd slewed it down, so it was still 38 mV off at
+  4 us and outside 5 mV at 6 us. At code 512 both DAC sides move together, so it shifts rr and
+  ra in common mode, which the loop rejects only in part.
+
+The start-up path of each leg is now four times its current at the same density: Mnbp and
+Mbp, Mpbt and Mbt, and Mnbd with a master of 324 units in place of 81. The voltages of vbp, vbt and vbd, and so
+every copy's current and the DAC's unit current, are as before. There is no injector, so
+nothing has to turn off after start-up. The three legs add about 31 uA, and vi_lin's idd reads
+0.169 mA at tt against 0.135 mA. iout at zero input is unchanged, the DAC step moved by at most
+0.11 uV and the V-to-I gain error by at most 0.003 % at every corner (vi_lin and icpt_dac,
+`signoff sim signoff/botrmsprobe.toml BENCH --corner C`, 2026-12-24).
+
+Runs of 2026-12-24, `signoff sim signoff/botrmsprobe.toml startup --corner C`, with the fourth
+root (cells/attempts/botrms_sqrt_v4.spice) in place of botrms_sqrt. Each figure is the time after
+the ramp from which the node stays within 5 mV of the .op:
+
+| corner | vcm | x common mode | ims | out | t_us, first-cut OTA |
+|---|---|---|---|---|---|
+| tt | 0.41 us | 0.41 us | 1.31 us | 1.47 us | 3.55 us |
+| ss_cold | 0.36 us | 0.37 us | 4.92 us | no value (17.9 mV off at 6 us) | no value (ims 8.6 mV off at 6 us) |
+| ss_hot | 0.46 us | 0.47 us | 1.39 us | 1.55 us | 4.47 us |
+| ff_cold | 0.25 us | 0.25 us | 1.60 us | no value (9.1 mV off at 6 us) | no value (out 6.3 mV off at 6 us) |
+| ff_hot | 0.26 us | 0.26 us | 0.92 us | 1.02 us | 3.28 us |
+
+A scratch copy of the deck with a 0 V source in iout gave the OTA's output current within 5 nA
+of its .op from 1.32 us at tt, 1.85 us at ss_hot and 1.60 us at ff_cold. At the same corners vbp
+came within 5 mV by 0.42 to 0.73 us, vbt by 0.38 to 0.70 us and vbd, from above, by 1.41 to
+2.10 us. With the first cut at tt vbp took 0.90 us, vbt 1.82 us and vbd longer than the
+transient.
+
+With the cell's own root (botrms_sqrt as committed) and the same OTA, a private configuration
+with the cells copied under build/start/ gave, on the same day:
+
+| corner | vcm | x common mode | ims | out | t_us |
+|---|---|---|---|---|---|
+| tt | 0.41 us | 0.41 us | 1.18 us | 1.49 us | 1.49 us |
+| ss_cold | 0.36 us | 0.36 us | 0.65 us | 1.54 us | 1.54 us |
+| ss_hot | 0.47 us | 0.47 us | 1.04 us | 1.53 us | 1.53 us |
+| ff_cold | 0.25 us | 0.26 us | 1.33 us | 1.61 us | 1.61 us |
+| ff_hot | 0.26 us | 0.26 us | 0.79 us | 1.44 us | 1.44 us |
+
+At ss_cold and ff_cold the fourth root itself holds the start-up back. In a scratch deck with
+an ideal current at its .op value into iin, the root alone did not settle in 6 us at either corner (it settled
+in 1.06 us at ss_hot). At those two corners its rest clamp is active at the operating point (c
+at 0.55 V at ss_cold and 0.97 V at ff_cold, against about vdd elsewhere), and c swung between
+0.26 and 1.05 V at ss_cold and between 0.89 and 1.31 V at ff_cold through the whole transient.
+
 ### Open points
 
 - Systematic + 4 sigma is 70 to 81 mV against a reach of 30 to 37 mV (icpt_reach on
@@ -940,7 +1002,7 @@ constant of about 0.11 us, settling near 1.2 us. The cell's root, whose loop gai
 i_sig, settles the readings above -25 dBm inside the window, so the candidate stays out of the
 cell. The startup run with the candidate (3.53 us at tt) showed the OTA's output current itself
 still settling at 2 us (5.68 uA against 5.04 uA at the operating point, a scratch split of the
-start-up deck), so the start-up row needs the OTA side looked at as well.
+start-up deck), so the start-up row needs the OTA side looked at as well (botrms_ota, Start-up).
 
 ### Failures met on the way
 

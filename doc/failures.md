@@ -321,3 +321,24 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
   added again to the mean, so 1.286 mA read 20 uA high. Fix: the supply bench runs its four
   cases as decks of their own, each with ibias drawn from vdd and nothing added (1.266 mA at tt,
   signoff sim supply, 2026-12-23).
+
+## Start-up from the supply ramp
+
+- **Start-up 3.3 to 4.5 us, or no value, with the fourth root in place.** The OTA's output
+  current was still 0.64 uA high at 2 us at tt (5.68 uA against 5.04 uA). Cause: the bias legs
+  vbp (5.2 uA against about 1000 um of L 4 gate) and vbt (2.6 uA against 4600 um^2 of L 16
+  gate) settle with time constants near 0.5 us, and at rest the root reads i_ms to about
+  10 nA. Fix: four times the diode current at the same density in both legs.
+- **vbd outside 5 mV for the whole 6 us.** Cause: the ramp left vbd near vdd and Mnbd's 2.5 uA
+  slewed about 100 pF of unit gates. A ramp-charged injector alone (0.2 pF from vdd onto the gate
+  of an NMOS pull-down, emptied by a four-unit copy of the DAC current) brought vbd in from
+  below, but the 81-unit master in weak inversion then crept up with a time constant of about
+  1.3 us, and the OTA's current was still 7 nA low at 3 us at ss_hot. Fix: a master of 324 units
+  at 10.4 uA.
+- **The injector broke the stability bench's DC sweep.** With the 324-unit master in place the
+  injector changed the start-up figure by under 0.05 us at tt, ss_hot and ff_hot, and the
+  v_ms sweep of the V-to-I loop stopped at ss_cold (timestep too small at 16.5 uA of injection).
+  Either change alone converged. Fix: the injector was taken out.
+- **ss_cold and ff_cold still miss with the OTA settled.** Cause: the fourth root's rest
+  clamp is active at the operating point there, and with an ideal input current the root alone
+  does not settle in 6 us. Open, with the root.
