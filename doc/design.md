@@ -537,6 +537,9 @@ nothing has to turn off after start-up. The three legs add about 31 uA, and vi_l
 0.169 mA at tt against 0.135 mA. iout at zero input is unchanged, the DAC step moved by at most
 0.11 uV and the V-to-I gain error by at most 0.003 % at every corner (vi_lin and icpt_dac,
 `signoff sim signoff/botrmsprobe.toml BENCH --corner C`, 2026-12-24).
+The supply bench at tt reads 1.300 mA with the cell's root against 1.266 mA before, and
+1.413 mA with the fourth root in place (private configurations running its four cases three at
+a time, 2026-12-24).
 
 Runs of 2026-12-24, `signoff sim signoff/botrmsprobe.toml startup --corner C`, with the fourth
 root (cells/attempts/botrms_sqrt_v4.spice) in place of botrms_sqrt. Each figure is the time after
