@@ -342,3 +342,7 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
 - **ss_cold and ff_cold still miss with the OTA settled.** Cause: the fourth root's rest
   clamp is active at the operating point there, and with an ideal input current the root alone
   does not settle in 6 us. Open, with the root.
+- **The stability bench gives no value at ff_cold with the fourth root in place.** Its v_ms
+  sweep for the root loop at slope code 127 stops at 26.25 uA of injection (timestep too small),
+  with the first-cut OTA as well. With the cell's root it runs and stab_vi reads 58.5 deg there.
+  Open, with the root.
