@@ -19,11 +19,13 @@ Vsqr ib_sqr 0 0.5
 Vota ib_ota 0 0.5
 Xdac ibias sl6 sl5 sl4 sl3 sl2 sl1 sl0 iref ib_drv ib_sqr ib_ota ib_sqrt vcm vdd 0 botrms_dac
 Vref iref irefp 0
-Iin vdd iin dc 5.05u
+Iin vdd iin dc 5u
 Xsqrt iin irefp out ib_sqrt vdd 0 botrms_sqrt
 Cload out 0 2p
 .control
 let worst = 0
+let fitlow = 0
+let fithigh = 0
 foreach code 0 32 127
   let b6 = floor($code / 64)
   let b5 = floor($code / 32) - 2 * floor($code / 64)
@@ -44,7 +46,7 @@ foreach code 0 32 127
   end
   reset
   op
-  let pedv = abs(@n.xsqrt.xmped.nsg13_lv_pmos[ids]) - 5u
+  let pedv = abs(@n.xsqrt.xmped.nsg13_lv_nmos[ids]) + 2 * abs(@n.xsqrt.xmkq.nsg13_lv_pmos[ids]) - abs(@n.xsqrt.xmka.nsg13_lv_pmos[ids]) - 5u
   set offs = "$&pedv"
   set first = 1
   foreach isig 50n 80n 130n 200n 350n 600n 1u 1.7u 3u 5u 8u 14u 25u
@@ -64,7 +66,42 @@ foreach code 0 32 127
       let worst = abs(err)
     end
   end
+  foreach scale 0.64 1 1.57
+    let ilo = $scale * 180n
+    alter iin dc = 5u + $offs + $&ilo
+    op
+    let iolo = abs(@n.xsqrt.xmg.nsg13_lv_pmos[ids])
+    set iolov = "$&iolo"
+    let ihi = $scale * 1.8u
+    alter iin dc = 5u + $offs + $&ihi
+    op
+    let iohi = abs(@n.xsqrt.xmg.nsg13_lv_pmos[ids])
+    let kfit = (iohi * iohi - $iolov * $iolov) / ($scale * 1.8u - $scale * 180n)
+    let dfit = $iolov * $iolov / kfit - $scale * 180n
+    set kv = "$&kfit"
+    set dv = "$&dfit"
+    foreach dbm -25 -22.5 -17.5 -15 -12.5 -7.5 -5
+      let ip = $scale * 180n * 10 ^ (($dbm + 20) / 10)
+      set ipv = "$&ip"
+      alter iin dc = 5u + $offs + $ipv
+      op
+      let io = abs(@n.xsqrt.xmg.nsg13_lv_pmos[ids])
+      let err = 20 * log10(io / sqrt($kv * ($ipv + ($dv))))
+      echo "FIT $code $scale $dbm $&err $&v(out) $&v(iin)"
+      if $dbm < -20
+        if abs(err) > fitlow
+          let fitlow = abs(err)
+        end
+      else
+        if abs(err) > fithigh
+          let fithigh = abs(err)
+        end
+      end
+    end
+  end
 end
 echo "law_err_db = $&worst"
+echo "fit_low_db = $&fitlow"
+echo "fit_high_db = $&fithigh"
 .endc
 .end

@@ -1,82 +1,117 @@
-* botrms_sqrt: closed-loop MOS translinear square root, pedestal removed
+* botrms_sqrt: MOS translinear square root with a log-domain error detector
 .subckt botrms_sqrt iin iref out ib vdd vss
 *
 * BIAS
-XMb0c ib ib yb0 vss sg13_lv_nmos w=16u l=1u ng=4     ; weak-inversion top device: ib pin about 0.6 V, inside the DAC's compliance
-XMb0 yb0 yb0 vss vss sg13_lv_nmos w=8u l=2u ng=2     ; same fingers as the copies: ratio by finger count
-XMb1 yb1 yb0 vss vss sg13_lv_nmos w=4u l=2u          ; 5 uA copy (one 4 um finger of two)
-XMb1c vpb ib yb1 vss sg13_lv_nmos w=8u l=1u ng=2     ; same density as Mb0c: yb1 = yb0
-XMpb ypb vpb vdd vdd sg13_lv_pmos w=4u l=1u          ; PMOS master 5 uA: 1.25 uA/um at L 1, gm/ID 10
-XMpbc vpb vpc ypb vdd sg13_lv_pmos w=4u l=0.5u       ; LV cascode of the master
-XMb2 vpc yb0 vss vss sg13_lv_nmos w=1u l=2u          ; about 1.2 uA for the cascode bias (value not critical)
-XMpcd vpc vpc vdd vdd sg13_lv_pmos w=0.5u l=6u       ; long diode: vpc = vdd - 0.85 V at 1.2 V
-XMpcb ycb vpb vdd vdd sg13_lv_pmos w=2u l=1u         ; 2.5 uA into the NMOS cascode-bias diode
+XMb0c ib ib yb0 vss sg13_lv_nmos w=16u l=1u ng=4     ; weak-inversion top device keeps the ib pin low
+XMb0 yb0 yb0 vss vss sg13_lv_nmos w=8u l=2u ng=2
+XMb1 yb1 yb0 vss vss sg13_lv_nmos w=4u l=2u          ; 5 uA into the PMOS master
+XMb1c vpb ib yb1 vss sg13_lv_nmos w=8u l=1u ng=2
+XMpb ypb vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=4     ; PMOS master, 1 um fingers of 1.25 uA
+XMpbc vpb vpc ypb vdd sg13_lv_pmos w=4u l=0.5u
+XMb2 vpc yb0 vss vss sg13_lv_nmos w=1u l=2u
+XMpcd vpc vpc vdd vdd sg13_lv_pmos w=0.5u l=6u       ; vpc about 0.85 V below vdd
+XMpcb ycb vpb vdd vdd sg13_lv_pmos w=2u l=1u         ; 2.5 uA into the NMOS cascode bias
 XMpcbc vcn vpc ycb vdd sg13_lv_pmos w=2u l=0.5u
-XMcb vcn vcn vss vss sg13_lv_nmos w=0.5u l=2u        ; vcn = 0.48 V: gate of the Mq LV cascodes
+XMcb vcn vcn vss vss sg13_lv_nmos w=0.5u l=2u        ; vcn about 0.48 V
+*
+* CORE RAIL
+XRr vdd r0 vss rppd w=2u l=38u                       ; 5 kohm: 40 uA at a 0.2 V drop
+XMrb vrd yb0 vss vss sg13_lv_nmos w=1u l=2u
+XMrd vrd vrd vdd vdd sg13_lv_pmos w=0.5u l=2u        ; strong inversion: Vsg well above the shunt's
+XMrsh vss vrd r0 vdd sg13_lv_pmos w=16u l=0.5u ng=4  ; shunt: takes what the core leaves of the 40 uA
 *
 * I_REF INPUT
-XMri yri iref vss vss sg13_lv_nmos w=4u l=2u ng=2    ; low pin (0.17 to 0.47 V): the DAC's NMOS pass keeps its overdrive
-XMric iref vcn yri vss sg13_lv_nmos w=4u l=0.25u ng=2 ; short L, high Vt: yri stays under the pin
-XMro yro iref vss vss sg13_lv_nmos w=4u l=2u ng=2    ; 1:1, Vds matched by the LV cascodes
-XMroc d2 vcn yro vss sg13_lv_nmos w=4u l=0.25u ng=2
+XMri yri iref vss vss sg13_lv_nmos w=8u l=2u ng=4    ; four 2 um fingers: low pin, and Mro takes a quarter
+XMric iref vcn yri vss sg13_lv_nmos w=8u l=0.25u ng=4 ; short L, high Vt: yri stays under the pin
+XMro yro iref vss vss sg13_lv_nmos w=2u l=2u         ; one finger of four: i_ref / 4 into M2
+XMroc d2 vcn yro vss sg13_lv_nmos w=2u l=0.25u
 *
 * TRANSLINEAR CORE
-XMr r0 vdd vdd vss sg13_lv_nmos w=40u l=0.13u ng=8   ; r0 rail, source follower: 0.30..0.48 V below vdd
-XM1 g1 g1 r0 vdd sg13_lv_pmos w=15u l=0.35u ng=3     ; unit: 0.17 uA/um at 2.6 uA, gm/ID 25 at L 0.35 (table)
-XM2 d2 g1 s vdd sg13_lv_pmos w=15u l=0.35u ng=3      ; carries i_ref (FVF follower); L 0.35: gm/gds 170..350
-XMt s d2 vdd vdd sg13_lv_pmos w=2u l=0.35u           ; FVF tail, narrow so that Vsg(Mt) > vdd - s + 0.1 V
-XM3 g3 g3 s vdd sg13_lv_pmos w=15u l=0.35u ng=3      ; carries I_o, source on the shared node s
-XM4a q g3 r0 vdd sg13_lv_pmos w=15u l=0.35u ng=3     ; M4 = two units: carries i_sig (<= 5 uA in range)
-XM4b q g3 r0 vdd sg13_lv_pmos w=15u l=0.35u ng=3     ; separate instance (its mismatch is the law's)
+XM1 g1 g1 r0 vdd sg13_lv_pmos w=32u l=0.25u ng=8     ; twice M2: W1 W3 / (W2 W4) = 4 keeps I_o = sqrt(i_sig i_ref / 2)
+XM2 d2 g1 s vdd sg13_lv_pmos w=16u l=0.25u ng=4      ; at most 0.12 uA/um (code 127), inside the table's exponential range
+XMt s d2 vdd vdd sg13_lv_pmos w=4u l=0.35u           ; follower tail, up to 13 uA
+XM3 y3 g3 s vdd sg13_lv_pmos w=32u l=0.25u ng=8      ; as M1
+XM3c g3 vpc y3 vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; density of M1: Vsd(M3) falls as Vsd(M1) rises
+XM4 q g3 r0 vdd sg13_lv_pmos w=16u l=0.25u ng=4      ; carries i_sig / 2: 0.28 uA/um at 9 uA
 *
-* RETURN MIRROR
-XMped yped vpb vdd vdd sg13_lv_pmos w=3.986u l=1u    ; I_PED (5 uA); width centres the systematic offset at +3 nA
-XMpedc q vpc yped vdd sg13_lv_pmos w=4u l=0.5u
-XMqci q vcn xqi vss sg13_lv_nmos w=16u l=0.5u ng=4   ; wide LV cascode: keeps Mqi saturated to 30 uA
-XMqi xqi q vss vss sg13_lv_nmos w=4u l=1u            ; 1.25 uA/um at 5 uA, gm/ID 17; q = 0.28..0.45 V
-XMqo xqo q vss vss sg13_lv_nmos w=4u l=1u            ; sinks I_PED + I_sq at iin
-XMqco iin vcn xqo vss sg13_lv_nmos w=16u l=0.5u ng=4
+* PEDESTAL
+XMpp ypp vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=4     ; 5 uA copy of the master into the pedestal diode
+XMppc vpd vpc ypp vdd sg13_lv_pmos w=4u l=0.5u
+XMpd vpd vpd vss vss sg13_lv_nmos w=16u l=2u ng=4
+XMped yped vpd vss vss sg13_lv_nmos w=15.96u l=2u ng=4  ; 1 % under 5 uA: under the OTA's pedestal at every corner
+XMpedc iin vbst yped vss sg13_lv_nmos w=16u l=0.5u ng=4 ; regulated cascode holds I_PED as iin moves
+XMbst vbst yped vss vss sg13_lv_nmos w=1u l=1u
+XMpbst vbst vpb vdd vdd sg13_lv_pmos w=0.5u l=4u
+XMcg a vss iin vdd sg13_lv_pmos w=8u l=0.35u ng=2   ; 8 um: iin at 0.30 V or more at ff_hot, 50 nA
+*
+* LOG DETECTOR
+* Mda is two units of Mdb, so the balance is I4 = i_sig / 2. One bleed into each side keeps both
+* diodes on at rest and leaves the balance where it is: the root's zero is I_PED plus one bleed.
+XMda a a vss vss sg13_lv_nmos w=8u l=0.5u ng=2       ; two units of Mdb
+XMdb q q vss vss sg13_lv_nmos w=4u l=0.5u
+XMkq q vpb vdd vdd sg13_lv_pmos w=0.5u l=48u         ; bleed, about 16 nA: 12 nA slowed ss_hot, 24 nA ss_cold
+XMka a vpb vdd vdd sg13_lv_pmos w=0.5u l=48u         ; same bleed
 *
 * ERROR AMPLIFIER
-XMa va iin vss vss sg13_lv_nmos w=6u l=0.5u          ; 20 uA: 3.3 uA/um, gm/ID 15 at L 0.5; sets iin = 0.33 V
-XMla va vpb vdd vdd sg13_lv_pmos w=16u l=1u ng=4     ; 4 x 5 uA load
-XCm va cmz cap_cmim w=10.5u l=10.5u                  ; Miller integrator, about 0.17 pF
-XRz cmz iin vss rppd w=0.5u l=45u                    ; about 24 kohm: zero near 40 MHz, lifts the phase above 5 uA
+XMta sa vpb vdd vdd sg13_lv_pmos w=2u l=1u ng=2      ; 2.5 uA a side
+XMtq sq vpb vdd vdd sg13_lv_pmos w=2u l=1u ng=2
+XRdeg sa sq vss rhigh w=0.5u l=37u                   ; 100 kohm between the sources: gm about 13 uS
+XMpa fa a sa vdd sg13_lv_pmos w=2u l=0.5u            ; small gates on a and q
+XMpq fq q sq vdd sg13_lv_pmos w=2u l=0.5u
+XMna fa yb0 vss vss sg13_lv_nmos w=4u l=2u           ; folded: the pair's drains sit at the cascodes' sources
+XMnq fq yb0 vss vss sg13_lv_nmos w=4u l=2u
+XMca ga vcn fa vss sg13_lv_nmos w=4u l=2u            ; long L, low Vt: the sinks keep 0.15 V
+XMcq e vcn fq vss sg13_lv_nmos w=4u l=2u
+XMpla ya ga vdd vdd sg13_lv_pmos w=2u l=1u ng=2
+XMplac ga vpc ya vdd sg13_lv_pmos w=2u l=0.5u
+XMplb yb ga vdd vdd sg13_lv_pmos w=2u l=1u ng=2
+XMplbc e vpc yb vdd sg13_lv_pmos w=2u l=0.5u
+XMa va e vss vss sg13_lv_nmos w=4u l=1u              ; 5 uA/um: e near 0.4 V keeps Mcq saturated
+XMlo va vpb vdd vdd sg13_lv_pmos w=16u l=1u ng=4     ; 20 uA: second pole well above the crossing
+XCm va e cap_cmim w=26.5u l=26.5u                    ; about 1.1 pF: 1.25 pF slowed ss_cold
 *
-* TRANSCONDUCTOR AND OUTPUT COPY
-XRs vdd rs vss rppd w=0.5u l=115u                    ; about 60 kohm: Rs*I_o = 0.15 V at 5 uA, flattens G = dI_o/dva
-XMg n0 va rs vdd sg13_lv_pmos w=3.2u l=0.5u ng=2     ; 0.08..0.8 uA/um over 50 nA..5 uA: gm/ID 27..16
-XRso vdd rso vss rppd w=5u l=115u                    ; Rs / 10
-XMgo ygo va rso vdd sg13_lv_pmos w=32u l=0.5u ng=20  ; 10 x Mg, same 1.6 um fingers, same density
-XMgoc out vpc ygo vdd sg13_lv_pmos w=32u l=0.5u ng=20 ; cascode: the copy ratio holds as out swings
+* TRANSCONDUCTOR
+XRs vdd rs vss rppd w=0.5u l=23u                     ; about 12 kohm: va keeps room at 25 uA, code 127
+XMg n0 va rs vdd sg13_lv_pmos w=8u l=1u ng=2         ; 1.2 uA/um at 9.6 uA: va keeps Ma saturated at 1.08 V
 *
 * I_O MIRROR
-XMc0 n0 n0 x0 vss sg13_lv_nmos w=4u l=0.5u
-XMn0 x0 x0 vss vss sg13_lv_nmos w=4u l=1u            ; 0.07..0.65 uA/um: gm/ID 29..21 at L 1
-XMk1 x1 x0 vss vss sg13_lv_nmos w=4u l=1u            ; pulls I_o out of the diode M1
-XMc1 g1 n0 x1 vss sg13_lv_nmos w=4u l=0.5u
-XMk3 x3 x0 vss vss sg13_lv_nmos w=4u l=1u            ; pulls I_o out of the diode M3
-XMc3 g3 n0 x3 vss sg13_lv_nmos w=4u l=0.5u
+XMc0 n0 n0 x0 vss sg13_lv_nmos w=4u l=1u             ; stacked diode: x1 and x3 equal x0 at every current
+XMn0 x0 x0 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMk1 x1 x0 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMc1 g1 n0 x1 vss sg13_lv_nmos w=4u l=1u
+XMk3 x3 x0 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMc3 g3 n0 x3 vss sg13_lv_nmos w=4u l=1u
 *
-* ANTI-WINDUP CLAMP
-* With no input the loop leaves regulation and va would run to vdd. Mcl stops va where Mg still
-* carries a few nA, so the first reading does not wait for 57 nA to slew va back through Cm.
-XMr1 n1 n1 vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=2    ; replica of Mg (same fingers): n1 = vdd - Vsg(Mg at ~0.1 uA)
-XMr2 n2 n2 n1 vdd sg13_lv_pmos w=0.5u l=0.5u          ; replica of Mcl at the same current: n2 = n1 - Vsg(Mcl)
-XMrs n2 yb0 vss vss sg13_lv_nmos w=0.3u l=2u          ; ~0.1 uA from the ib diode (0.3 of 16 um at L 2)
-XMcl vss n2 va vdd sg13_lv_pmos w=2u l=0.5u           ; 4x Mr2: sinks Mla's 20 uA about 0.13 V above n1
+* REST CLAMP
+* With no input the loop would turn Mg off. Mgk compares a copy of Mg's current with Mfl's at c,
+* and below it Mce lifts e, so the rest state keeps Mg near 100 nA and va near its working range.
+* Above it c sits near vdd and Mce is off. Rsk stays at 20 kohm while Rs is 12 kohm, so the copy
+* reads a little under Mg and the clamp lets go below the lowest I_o of the range (135 nA).
+XRsk vdd rsk vss rppd w=0.5u l=38.5u                 ; 20 kohm
+XMgk c va rsk vdd sg13_lv_pmos w=8u l=1u ng=2        ; copy of Mg
+XMfl yfl vpb vdd vdd sg13_lv_pmos w=1u l=16u         ; about 90 nA: 70 nA settled ss_hot in 1.04 us
+XMfd yfl yfl vss vss sg13_lv_nmos w=1u l=2u
+XMfs c yfl vss vss sg13_lv_nmos w=1u l=2u            ; 1:1 with Mfd
+XMcs ce vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=4      ; 5 uA: more than the first stage can pull from e
+XMce e c ce vdd sg13_lv_pmos w=0.5u l=1u             ; narrow: about 1 pA when off
+*
+* OUTPUT
+XRso vdd rso vss rppd w=15u l=23u                   ; Rs / 30
+XMgo out va rso vdd sg13_lv_pmos w=240u l=1u ng=60   ; 30 x Mg
+XRo out vss vss rppd w=2u l=50u                      ; about 6.5 kohm: 13 ns with the 2 pF load
 *
 * WIRE ESTIMATES
 Cwva va vss 5f
 Cwiin iin vss 10f
+Cwa a vss 3f
 Cwg1 g1 vss 5f
 Cwg3 g3 vss 5f
 Cws s vss 5f
 Cwd2 d2 vss 3f
-Cwq q vss 5f
+Cwq q vss 3f
+Cwvbst vbst vss 3f
+Cwe e vss 3f
+Cwc c vss 3f
 Cwn0 n0 vss 5f
 Cwr0 r0 vss 5f
-*
-* OUTPUT LOAD
-XRo out vss vss rppd w=1u l=71u
 .ends botrms_sqrt

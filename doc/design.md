@@ -591,105 +591,142 @@ bias for the DAC master and units would address it. It was not tried.
 
 ### botrms_sqrt
 
-#### Design in the cell
+#### Design
 
-The cell keeps the closed-loop PMOS translinear root: M1 to M4 in one n-well at vdd, M2 and M3
-sharing the follower node s (M2 with its tail Mt forms the follower), so in weak inversion
+The cell grew out of the fourth candidate below. It keeps the PMOS translinear core with M2 as a
+flipped-voltage follower (tail Mt), the log-domain comparison of the input with the returned
+current, the folded error amplifier with its Miller capacitor and the rest clamp on a copy of Mg.
+What changed is how the core shares the currents, the pedestal and its bleeds, and the room of
+the transconductor.
 
-    I1 I3 = I2 I4,   I1 = I3 = I_o,  I2 = i_ref,  I4 (two units) = i_sig,
-    I_o = sqrt(i_sig i_ref / 2),  out = 10 R_o I_o
+The core runs at lower densities without a larger I_o or slower gate nodes. Mro takes a quarter
+of i_ref into M2, and the input diode Mda is two units of the return diode Mdb, so M4 carries half
+of i_sig. M1 and M3, which carry I_o, are twice as wide as M2 and M4:
 
-A Miller integrator (Ma, Cm, Rz) drives the degenerated PMOS Mg that sets I_o, and a 10x copy of
-Mg (Mgo, with Rs / 10) drives R_o outside the loop, so out's clipping never opens the loop.
+    I1 I3 / (W1 W3) = I2 I4 / (W2 W4),   I2 = i_ref / 4,  I4 = i_sig / 2,  W1 W3 / (W2 W4) = 4
+    I_o = sqrt(i_sig i_ref / 2),   out = 30 R_o I_o  (R_o about 6.5 kohm)
 
-Three changes are in the cell:
+so the gain and the slope DAC's codes are those of the fourth candidate. Only the densities of M2
+and M4 set the core's departure from the exponential law. M1 and M3 settle at the geometric mean
+of the two, whatever their width, and their width only sets how much of the gate capacitance on
+g1 and g3 is driven by I_o. A solve of the loop on the PMOS gm/ID table at L 0.25 um (botrms/tables,
+tt) gives, after the two-point fit, 0.77 / 0.77 dB (low / high band) for four equal 16 um devices,
+0.40 / 0.45 dB for this sharing and 0.20 / 0.23 dB for i_ref / 8 and i_sig / 4 with M1 and M3 at
+64 um. The last one settles from rest too slowly (failure notes, the square root at every corner).
 
-- iref input: an NMOS diode (4 um by 2 um, two fingers) with an LV cascode at vcn, mirrored 1:1
-  into the follower drain d2. The pin sits at 0.17 to 0.47 V over codes and corners (it was a
-  stacked diode at 0.6 to 0.9 V), which is what gives the DAC's pass devices their overdrive.
-- ib input: the top device of the stacked bias diode is now 16 um by 1 um in weak inversion, so
-  the pin is lower and the DAC output keeps its compliance at ss_cold.
-- Wire estimates of 3 to 10 fF on va, iin, g1, g3, s, d2, q, n0 and r0.
+The two diodes compare i_sig + 2 b (two units) with 2 (I4 + b) (one unit), where one bleed b
+(Mka, Mkq, about 16 nA each, 0.5 um by 48 um from vpb) enters each side. The balance stays at
+I4 = i_sig / 2 and both diodes stay on with no input. The root's zero is the input current at which
+I4 = 0:
 
-#### Results of the cell in place
+    I_zero = I_PED + 2 I(Mkq) - I(Mka)   (= I_PED + b)
 
-Runs of 2026-12-23, schematic with the wire estimates in place. The law figure is the worst
-|20 log10(I_o / sqrt(i_sig i_ref / 2))| over 50 nA to 25 uA at codes 0, 32 and 127, after the
-root's own input offset is removed (the intercept DAC trims it in the detector). The settling
-figure is the worst of the steps from rest (i_sig = 0) to 35, 57 and 90 nA at code 32, to 0.1 %
-of final on out. Loop figures come from build/root/cells_loop/loop_root.sp and loop_fvf.sp
-(`signoff sim build/root.toml loop_root --corner C`), over 50 nA up to 25 uA or the point where
-K sqrt(i_sig i_ref) reaches vdd - 0.3 V, codes 0 and 127.
+The pedestal copy Mped sits 1 % under 5 uA. Over the corners its copy of 5 uA moves by -84 to
++1 nA (the fourth candidate's width), so with the 1 % step I_zero stays 22 to 134 nA under 5 uA at
+every corner. An untrimmed part at rest therefore always sits above the root's zero, where the
+rest clamp holds it. The clamp reference (Mfl, about 90 nA) and the bleeds come from the same
+master as the pedestal, so they follow its corner spread. The intercept DAC trims the remaining
+offset in the detector.
 
-| corner | law error | settling | root loop: least PM, least GM, least DC gain | follower: least PM, least GM |
+With no input the loop would turn Mg off. The clamp copies Mg (Mgk on 20 kohm) and, while the
+copy carries less than Mfl, lifts the error node e, so Mg rests near 100 nA. This rest current was
+raised from 70 nA because the step from rest at ss_hot took 1.04 us at 70 nA. Mg's degeneration was
+cut from 20 to 12 kohm so that va keeps room at code 127 and 25 uA. With 20 kohm va fell towards
+0.3 V at tt and the whole-detector DC sweep of the stability bench stopped converging there.
+
+#### Operating-point rules
+
+- iin = Vsg(Mcg) + V(a) must stay between 0.3 and 0.7 V (the OTA's output window). Mcg is 8 um
+  wide (16 um before) to lift the floor at ff_hot.
+- The pedestal cascode Mpedc needs iin - yped of at least 0.1 V. yped is Vgs(Mbst), 0.14 V at
+  ff_hot and 0.32 V at ss_cold.
+- va = vdd - Rs I_o - Vsg(Mg) must keep Ma saturated (about 0.1 V) up to out's ceiling.
+- The rest clamp must let go below the smallest I_o of the fit range: 135 nA at code 0, i_sig
+  36 nA. Its reference is 90 nA at tt and 145 nA at ff_hot, so at ff_hot it does not (see Results).
+
+#### Headroom
+
+Node voltages at the two supply ends (scratch operating points of the cell with botrms_dac,
+ngspice, 2026-12-24), code 0 / code 127 where they differ.
+
+| node | 1.08 V, ss_cold, 50 nA | 1.08 V, ss_cold, 25 uA | 1.32 V, ff_hot, 50 nA | 1.32 V, ff_hot, 25 uA |
 |---|---|---|---|---|
-| tt | 4.13 dB | 0.77 us | 28.4 deg, 4.9 dB, 34.8 dB | 57.9 deg, 18.6 dB |
-| ss_cold | 7.37 dB | 0.25 us | out of regulation from 8 uA (code 0) and 3 uA (code 127); 44.9 deg below it | 57.1 deg, 16.7 dB |
-| ss_hot | 4.98 dB | 0.39 us | out of regulation at 25 uA (code 0); 32.5 deg below it | 58.0 deg, 18.3 dB |
-| ff_cold | 4.47 dB | 4.71 us | 24.4 deg, 4.0 dB, 37.9 dB | 57.9 deg, 17.9 dB |
-| ff_hot | 3.45 dB | 1.11 us | 11.3 deg, 2.5 dB, 11.3 dB | 59.2 deg, 18.9 dB |
+| iin | 0.462 V | 0.668 V | 0.301 V | 0.581 V |
+| yped (Mped's Vds) | 0.324 V | 0.325 V | 0.136 V | 0.137 V |
+| iin - yped (Mpedc's Vds) | 0.138 V | 0.343 V | 0.165 V | 0.445 V |
+| a, q | 0.259 / 0.260 V | 0.434 V | 0.037 / 0.043 V | 0.279 / 0.285 V |
+| va | 0.684 / 0.651 V | 0.492 / 0.330 V | 1.123 / 1.076 V | 0.897 / 0.748 V |
+| r0 | 0.974 V | 0.939 / 0.925 V | 1.171 V | 1.140 / 1.129 V |
 
-Every loop reading has exactly one 0 dB crossing. The follower's DC gain reads 2 to 21 dB at the
-top of the range, where the outer loop is marginal, so those readings are not a fair measure of
-the follower itself.
+At 25 uA and code 127, out is far over its ceiling, so that column lies outside the loop's range.
+Two sums are tight:
 
-The cell therefore still fails the root's rules: the law (moderate inversion at the top of the
-range, 0.83 uA/um in M4 at 25 uA), regulation at 1.08 V above a few uA (the NMOS follower rail Mr
-drops 0.3 to 0.48 V and the stacked cascode sinks need 0.3 V at g1), settling at ff_cold and
-ff_hot, and the loop margins at the top of the range.
+- At ff_hot the diodes sit near Vgs = 0 at the bottom (a at 37 mV with 82 nA), so iin is nearly all
+  Vsg(Mcg): 0.301 V at 50 nA and 0.294 V at 36 nA, the bottom of the fit range.
+- At ss_cold iin reaches 0.668 V at 25 uA. Beyond the range (the stability bench's v_ms sweep at
+  ss_cold) iin passes 0.7 V, the OTA's output leaves its window and the core falls out of
+  regulation.
 
-#### A second core, kept out of the cell
+#### Results
 
-A rework of the root was built and simulated beside the cell (cells/attempts/botrms_sqrt_v2.spice). It
-fixes the law and the headroom, but it settles far too slowly, so it is not in the cell.
+Runs of 2026-12-24, schematic with the wire estimates: `signoff sim signoff/botrmsprobe.toml
+root --corner C` and `... root_step --corner C`. The stability figures come from the same bench
+run with three jobs at a time (a private configuration under build/ whose stability command is
+benches/stability.py with jobs=3, otherwise the same). The law is the root_law figure (offset
+anchored at 50 nA, no fit). fit_low and fit_high are the largest |error| after a fit
+I_o = k sqrt(i_sig + d) through the -20 and -10 dBm currents, over -25 to -20 dBm and -20 to
+-5 dBm, worst of codes 0, 32, 127 and of u at 0.64x, 1x and 1.57x. The 10 dB steps go from
+180 nA to 1.8 uA and back at code 32, to 0.1 % of out.
 
-What it changes:
+| corner | law | fit_low | fit_high | from rest | 10 dB up / down | root loop: least PM, GM, DC gain | follower PM | iin, 50 nA to 25 uA |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.54 dB | 0.53 dB | 0.38 dB | 0.75 us | 0.63 / 0.37 us | 59.4 deg, 11.0 dB, 63.9 dB | 57.2 deg | 0.38 to 0.63 V |
+| ss_cold | 1.75 dB | 0.74 dB | 0.50 dB | 0.74 us | 1.06 / 0.85 us | no value (v_ms sweep does not converge) | no value | 0.46 to 0.67 V |
+| ss_hot | 1.70 dB | 0.54 dB | 0.43 dB | 0.96 us | 0.79 / 0.48 us | 60.5 deg, 11.4 dB, 64.0 dB | 57.7 deg | 0.36 to 0.64 V |
+| ff_cold | 1.33 dB | 0.84 dB | 0.32 dB | 0.55 us | 0.49 / 0.29 us | no value (root sweep at code 127 does not converge) | no value | 0.41 to 0.61 V |
+| ff_hot | 1.70 dB | 1.57 dB | 0.34 dB | 0.68 us | 0.23 / 0.48 us | 55.9 deg, 9.9 dB, 58.5 dB | 57.5 deg | 0.30 to 0.58 V |
 
-- Core at L 0.25 um, four equal 32 um devices. The PMOS tables show the excess Vgs over the pure
-  exponential stays within 0.03 nUT up to 0.12 uA/um at L 0.25 (0.27 nUT at 0.3 uA/um for L 0.35),
-  and the devices run at 0.15 uA/um at the top.
-- Currents scaled into the core: i_ref / 2 into M2, i_sig / 4 into M4 (return mirror of gain 4
-  with a quarter of the pedestal on its input), so I_o = sqrt(i_sig i_ref / 8) and out = 30 R_o I_o
-  with R_o about 13 kohm.
-- Cascodes on M3 and M4 with one gate bias, so Vsd(M3) = Vsd(M4) at every current (DIBL at L 0.25
-  is (gm/ID) / (gm/gds) = 0.2 per volt).
-- r0 held at about vdd - 0.15 V by a 5 kohm rppd and a PMOS shunt (the follower rail dropped 0.3
-  to 0.48 V), and a stacked-diode I_o mirror so the copies see the diode's Vds at every current.
-- A separate cascode bias of the return mirror's own length, so its LV cascode stays saturated.
-- Miller capacitor of 2 pF plus 3 pF switched in as I_o rises (an NMOS switch driven from a copy
-  of I_o), which holds the top of the range stable.
+Every loop reading that gave a value has one 0 dB crossing. The root's loop crosses at 0.9 to
+2.3 MHz, and its least margins are at 50 nA and code 0. The follower is read at the rest point
+only. The root regulates from 50 nA to 25 uA or out's ceiling at codes 0 and 127 in the root
+bench at every corner.
 
-Its law error (build/root/rop.sp through `signoff sim build/root_v2.toml rop`, same offset
-handling as the cell's bench, 2026-12-23) is 0.54 dB at tt, 0.86 dB at ss_cold, 0.55 dB at ss_hot,
-0.60 dB at ff_cold and 0.50 dB at ff_hot, in regulation from 50 nA to 25 uA at both ends of the
-code range at every corner. It is still above the 0.15 dB rule. Its step from rest at tt
-(build/root/step.sp, 57 nA) had not settled after 20 us.
+The root's supply current at 5 uA is 115 uA (code 0) and 193 uA (code 127) at ss_cold, and
+133 uA and 215 uA at ff_hot (scratch operating points as for the headroom). Most of it is the
+output copy, out / R_o. At code 127 out sits at its ceiling from about 5.7 uA.
 
-Its loop (build/root/loop_root.sp through `signoff sim build/root_v2.toml loop_root`, same
-range and offset handling, 2026-12-23):
+The whole-detector startup deck (`signoff sim signoff/botrmsprobe.toml startup --corner tt`,
+2026-12-24) reads 3.26 us: vcm and the x common mode within 5 mV from 0.40 us after the ramp, the
+OTA's output node from 2.89 us and out from 3.26 us.
 
-| corner | least PM | least GM | least DC gain | where it falls short |
-|---|---|---|---|---|
-| tt | 56.1 deg | 5.9 dB | 27.3 dB | GM under 10 dB from 3 uA up (code 0) |
-| ss_cold | 38.8 deg | 3.9 dB | 32.2 dB | 25 uA, code 0 |
-| ss_hot | 58.7 deg | 5.3 dB | 16.0 dB | DC gain at 50 nA, code 127 |
-| ff_cold | 46.6 deg | 4.7 dB | 32.1 dB | GM from 3 uA up |
-| ff_hot | 31.7 deg | 4.0 dB | none | out of regulation at 50 and 130 nA (offset left after the pedestal correction) |
+Against the rules, the cell still falls short in these places:
 
-#### Why the loop cannot be both fast and stable
+- Law after the fit: 0.53 to 1.57 dB in the low band and 0.32 to 0.50 dB in the high band, against
+  0.25 and 0.10 dB (root_fit_low, root_fit_high). The high band is the core's moderate inversion.
+  Lower densities in M2 and M4 slow the gate nodes in proportion, and the step from rest then
+  passes 1 us. The low band at ff_hot is the rest clamp, whose reference grows to 145 nA there and
+  holds I_o up at code 0 and -25 dBm. Elsewhere it is the core.
+- root_law (1.33 to 1.75 dB, no fit) and root_settle (0.55 to 0.96 us) stay over 0.15 dB and
+  0.25 us. root_rest (1.0 us) is met at every corner.
+- The stability bench gives no value at ss_cold and ff_cold: its DC sweeps do not converge where
+  the core leaves regulation beyond the range (iin over 0.7 V at ss_cold, 17 uA injected; code 127
+  at ff_cold, 26 uA injected). At ff_hot the gain margin is 9.9 dB against 10.
+- iin is 0.294 V at ff_hot and 36 nA, just under the 0.3 V floor. It is 0.301 V at 50 nA.
+- No bias leg of the root has its own start-up path yet, and the startup row reads 3.26 us at tt.
+- The supply current is over 0.15 mA at code 127, where out is at its ceiling.
 
-The loop gain of this topology is set by the transconductor and the square law of the core:
+#### Testbenches
 
-    G = d(I_return)/d(va) = 2 i_sig / V_deg,   f_c = G / (2 pi C_m)
+| bench | command | figures |
+|---|---|---|
+| benches/root.sp | `signoff sim signoff/botrmsprobe.toml root --corner C` | law_err_db, fit_low_db, fit_high_db |
+| benches/root_step.sp | `signoff sim signoff/botrmsprobe.toml root_step --corner C` | settle_us, step10_up_us, step10_down_us |
+| benches/stability.py | `signoff sim signoff/botrmsprobe.toml stability --corner C` | pm_root_deg, gm_root_db, dc_root_db, pm_fvf_deg |
 
-where V_deg is the transconductor's degeneration voltage (nUT at the bottom, Rs I_o plus the
-device's own share at the top). Over 50 nA to 25 uA, G spreads by about 180:1 while the core's
-poles (I_o over the node capacitance) spread by only about 20:1 (hand estimates from the operating
-points). A 45 degree margin at the top needs C_m V_deg of about 0.5 pF V there (estimated), and that C_m leaves the bottom crossing near 40 kHz
-at tt. The 0.25 us settling rule needs a crossing of about 4 MHz at 57 nA. With a weak-inversion
-core accurate to 0.15 dB the bottom poles sit at 2 to 5 MHz, so the rule cannot be met by
-compensation alone. A way forward is an error detector whose gain falls as i_sig rises (a
-log-domain comparison of the input and returned currents), which keeps G nearly constant.
+Both root decks stand an ideal current source in for the OTA and use the real botrms_dac for
+i_ref. They read the pedestal sink and the bleeds at the operating point and place the stimulus
+at the root's zero, so i_sig = 0 means the same at every corner. The stability bench breaks the
+root's loop at XMg's gate va and the core's follower at XMt's gate d2, as its BREAKS table says.
 
 ### A third root with a log-domain error detector, kept out of the cell
 
@@ -894,6 +931,8 @@ source sits between va and Mg's gate, and the current source injects into va. Lo
 computed as T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(va)/v(gate), Ti = -(1 + i(V))/i(V).
 
 ### A fourth root with a folded error amplifier and a rest clamp, kept out of the cell
+
+It became the basis of the cell (botrms_sqrt, above).
 
 The candidate is cells/attempts/botrms_sqrt_v4.spice. It keeps the third root's log-domain
 comparison and changes what set its speed and its rest state:

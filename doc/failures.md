@@ -321,3 +321,39 @@ on 2026-12-23 at the corner named; "attempt" numbers count the recorded attempts
   added again to the mean, so 1.286 mA read 20 uA high. Fix: the supply bench runs its four
   cases as decks of their own, each with ibias drawn from vdd and nothing added (1.266 mA at tt,
   signoff sim supply, 2026-12-23).
+
+## The square root at every corner
+
+The cell started from the fourth attempt (cells/attempts/botrms_sqrt_v4.spice). Runs of
+2026-12-24, `signoff sim signoff/botrmsprobe.toml root` and `root_step`, with the stimulus placed
+at the root's zero.
+
+- **Attempt 5, the fourth attempt under the two-point fit.** fit_low 0.99 dB and fit_high 0.70 dB
+  at tt, 0.76 to 1.28 dB and 0.63 to 0.89 dB at the other corners. Cause: M4 carries up to 9 uA in
+  16 um and M2 up to 3.7 uA, both in moderate inversion, and the table solve of the loop gives
+  0.77 dB for that sizing. Fix: i_ref / 4 into M2 and i_sig / 2 into M4 with M1 and M3 twice as
+  wide, which keeps I_o and the gain (0.53 / 0.38 dB at tt, still over the rows).
+- **Attempt 6, i_sig / 4 into M4 (M1 and M3 at 48 um, M4 at 18 um, four input diode units).**
+  fit 0.37 / 0.17 dB at tt, but from rest 0.94 us at tt and 2.18 us at ss_cold with 24 nA bleeds,
+  1.50 us at tt (25 % overshoot) with 8 nA, and 1.16 to 1.22 us with 1.6 pF of Miller capacitance.
+  Cause: 64 um of gate on g1 and g3 and a quarter of i_sig on the return side, so the loop gain at
+  35 nA is cut by I4 / (I4 + b) and the core's poles drop. Not kept.
+- **Bleeds of 24 and 12 nA in the cell's core.** With 24 nA the step from rest at ss_cold was an
+  overdamped tail (1.33 us); with 12 nA ss_hot overshot by 10 % and took 1.20 us. Fix: 16 nA and
+  the rest clamp raised from 70 to about 90 nA (worst 0.96 us at ss_hot).
+- **Rest clamp at about 100 nA (Mfl 1 um by 14 um).** From rest 0.95 us or less at every corner,
+  but fit_low read 2.24 dB at ff_hot: the clamp held I_o at code 0 and 36 nA (I_o about 138 nA).
+  At 90 nA it still reads 1.57 dB there, because the reference grows to 145 nA at ff_hot. A clamp
+  whose threshold follows sqrt(i_ref) would let go at every code; not built.
+- **A clamp on a half-size copy of M4 (threshold in I4, the same at every code).** Its nA reference
+  spread from 1 nA (ss_cold) to 13 nA (ff_hot), so from rest took up to 1.55 us and fit_low 1.45 dB
+  at ff_hot. Reverted to the copy of Mg.
+- **A 40 kohm zero resistor in series with the Miller capacitor.** ss_cold from rest rose to
+  1.31 us. Left out.
+- **The whole-detector DC sweep at code 127 stopped converging at tt** (stability, 25.25 uA
+  injected) with M1 and M3 at 32 um. Cause: va fell towards 0.3 V at 25 uA, because Mg carries
+  9.6 uA through 20 kohm. Fix: Rs and Rso cut to 12 kohm and 0.4 kohm, so va keeps room.
+- **The same bench still gives no value at ss_cold and ff_cold.** The v_ms sweep at ss_cold stops
+  at 17 uA injected, where iin passes 0.7 V and the core leaves regulation, and the code-127
+  sweep at ff_cold stops at 26 uA. Twice-wide log diodes (to lower iin at the top) did not change
+  either. Open.
