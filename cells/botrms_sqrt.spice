@@ -84,12 +84,12 @@ XMc3 g3 n0 x3 vss sg13_lv_nmos w=4u l=1u
 *
 * REST CLAMP
 * With no input the loop would turn Mg off. Mgk compares a copy of Mg's current with Mfl's at c,
-* and below it Mce lifts e, so the rest state keeps Mg near 100 nA and va near its working range.
-* Above it c sits near vdd and Mce is off. Rsk stays at 20 kohm while Rs is 12 kohm, so the copy
-* reads a little under Mg and the clamp lets go below the lowest I_o of the range (135 nA).
+* and below it Mce lifts e, so the rest state keeps Mg near 140 nA at tt and va near its working
+* range. Above it c sits near vdd and Mce is off. Rsk stays at 20 kohm while Rs is 12 kohm. Note
+* that the clamp still holds I_o up at code 0 and 36 nA, the bottom of the fit range.
 XRsk vdd rsk vss rppd w=0.5u l=38.5u                 ; 20 kohm
 XMgk c va rsk vdd sg13_lv_pmos w=8u l=1u ng=2        ; copy of Mg
-XMfl yfl vpb vdd vdd sg13_lv_pmos w=1u l=16u         ; about 90 nA: 70 nA settled ss_hot in 1.04 us
+XMfl yfl vpb vdd vdd sg13_lv_pmos w=1u l=16u         ; 130 nA at tt: L 20 um settled ss_hot in 1.04 us
 XMfd yfl yfl vss vss sg13_lv_nmos w=1u l=2u
 XMfs c yfl vss vss sg13_lv_nmos w=1u l=2u            ; 1:1 with Mfd
 XMcs ce vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=4      ; 5 uA: more than the first stage can pull from e

@@ -622,15 +622,15 @@ I4 = 0:
     I_zero = I_PED + 2 I(Mkq) - I(Mka)   (= I_PED + b)
 
 The pedestal copy Mped sits 1 % under 5 uA. Over the corners its copy of 5 uA moves by -84 to
-+1 nA (the fourth candidate's width), so with the 1 % step I_zero stays 22 to 134 nA under 5 uA at
++1 nA (the fourth candidate's width), so with the 1 % step I_zero stays 17 to 134 nA under 5 uA at
 every corner. An untrimmed part at rest therefore always sits above the root's zero, where the
-rest clamp holds it. The clamp reference (Mfl, about 90 nA) and the bleeds come from the same
+rest clamp holds it. The clamp reference (Mfl, 131 nA at tt) and the bleeds come from the same
 master as the pedestal, so they follow its corner spread. The intercept DAC trims the remaining
 offset in the detector.
 
 With no input the loop would turn Mg off. The clamp copies Mg (Mgk on 20 kohm) and, while the
-copy carries less than Mfl, lifts the error node e, so Mg rests near 100 nA. This rest current was
-raised from 70 nA because the step from rest at ss_hot took 1.04 us at 70 nA. Mg's degeneration was
+copy carries less than Mfl, lifts the error node e, so Mg rests near 140 nA at tt (code 32). Mfl was
+shortened from 20 to 16 um because the step from rest at ss_hot took 1.04 us with the longer one. Mg's degeneration was
 cut from 20 to 12 kohm so that va keeps room at code 127 and 25 uA. With 20 kohm va fell towards
 0.3 V at tt and the whole-detector DC sweep of the stability bench stopped converging there.
 
@@ -641,8 +641,9 @@ cut from 20 to 12 kohm so that va keeps room at code 127 and 25 uA. With 20 kohm
 - The pedestal cascode Mpedc needs iin - yped of at least 0.1 V. yped is Vgs(Mbst), 0.14 V at
   ff_hot and 0.32 V at ss_cold.
 - va = vdd - Rs I_o - Vsg(Mg) must keep Ma saturated (about 0.1 V) up to out's ceiling.
-- The rest clamp must let go below the smallest I_o of the fit range: 135 nA at code 0, i_sig
-  36 nA. Its reference is 90 nA at tt and 145 nA at ff_hot, so at ff_hot it does not (see Results).
+- The rest clamp should let go below the smallest I_o of the fit range: 135 nA at code 0, i_sig
+  36 nA. Its reference is 131 nA at tt, 113 to 118 nA at ss and 145 to 157 nA at ff_hot, so it
+  does not, and it holds I_o up there (see Results).
 
 #### Headroom
 
@@ -689,7 +690,8 @@ I_o = k sqrt(i_sig + d) through the -20 and -10 dBm currents, over -25 to -20 dB
 Every loop reading that gave a value has one 0 dB crossing. The root's loop crosses at 0.9 to
 2.3 MHz, and its least margins are at 50 nA and code 0. The follower is read at the rest point
 only. The root regulates from 50 nA to 25 uA or out's ceiling at codes 0 and 127 in the root
-bench at every corner.
+bench at every corner. At ff_hot the clamp reference (145 to 157 nA) comes close to I_o at
+50 nA and code 0 (162 nA).
 
 The root's supply current at 5 uA is 115 uA (code 0) and 193 uA (code 127) at ss_cold, and
 133 uA and 215 uA at ff_hot (scratch operating points as for the headroom). Most of it is the
@@ -704,8 +706,10 @@ Against the rules, the cell still falls short in these places:
 - Law after the fit: 0.53 to 1.57 dB in the low band and 0.32 to 0.50 dB in the high band, against
   0.25 and 0.10 dB (root_fit_low, root_fit_high). The high band is the core's moderate inversion.
   Lower densities in M2 and M4 slow the gate nodes in proportion, and the step from rest then
-  passes 1 us. The low band at ff_hot is the rest clamp, whose reference grows to 145 nA there and
-  holds I_o up at code 0 and -25 dBm. Elsewhere it is the core.
+  passes 1 us. The low band has two parts: the rest clamp holds I_o up at code 0 and the bottom
+  of the range (+0.37 dB at tt, +1.57 dB at ff_hot, where its reference is largest), and the core
+  pulls code 127 down (-0.32 dB at tt). A clamp whose threshold follows sqrt(i_ref) would remove
+  the first part.
 - root_law (1.33 to 1.75 dB, no fit) and root_settle (0.55 to 0.96 us) stay over 0.15 dB and
   0.25 us. root_rest (1.0 us) is met at every corner.
 - The stability bench gives no value at ss_cold and ff_cold: its DC sweeps do not converge where

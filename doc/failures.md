@@ -340,11 +340,12 @@ at the root's zero.
   35 nA is cut by I4 / (I4 + b) and the core's poles drop. Not kept.
 - **Bleeds of 24 and 12 nA in the cell's core.** With 24 nA the step from rest at ss_cold was an
   overdamped tail (1.33 us); with 12 nA ss_hot overshot by 10 % and took 1.20 us. Fix: 16 nA and
-  the rest clamp raised from 70 to about 90 nA (worst 0.96 us at ss_hot).
-- **Rest clamp at about 100 nA (Mfl 1 um by 14 um).** From rest 0.95 us or less at every corner,
+  Mfl shortened from 20 to 16 um, which raises the rest current (worst 0.96 us at ss_hot).
+- **Rest clamp with Mfl at 1 um by 14 um.** From rest 0.95 us or less at every corner,
   but fit_low read 2.24 dB at ff_hot: the clamp held I_o at code 0 and 36 nA (I_o about 138 nA).
-  At 90 nA it still reads 1.57 dB there, because the reference grows to 145 nA at ff_hot. A clamp
-  whose threshold follows sqrt(i_ref) would let go at every code; not built.
+  With Mfl at 1 um by 16 um it still reads 1.57 dB there, because the reference is 131 nA at tt
+  and 145 to 157 nA at ff_hot, above the 135 nA of I_o at code 0 and 36 nA. A clamp whose
+  threshold follows sqrt(i_ref) would let go at every code; not built.
 - **A clamp on a half-size copy of M4 (threshold in I4, the same at every code).** Its nA reference
   spread from 1 nA (ss_cold) to 13 nA (ff_hot), so from rest took up to 1.55 us and fit_low 1.45 dB
   at ff_hot. Reverted to the copy of Mg.
