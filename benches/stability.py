@@ -21,6 +21,7 @@ ROOT_POINTS_NA = (50, 200, 1000, 5000, 12500, 25000)  # i_sig = v_ms / R_VI, 20 
 R_VI = 20e3
 ROOT_CODES = (0, 127)
 MIN_DC_DB = 20.0
+INJ_PROBE_A, INJ_STEP_A = 1e-6, 0.25e-6
 F_START, F_STOP, PER_DECADE = 1.0, 2e10, 20
 
 
@@ -87,20 +88,37 @@ echo "RESULT done 1"
 
 
 def injection_for(targets_v, slope, icpt, tag):
-    """DC currents between msn and msp that set v(msp) - v(msn) to each target (by a DC sweep)."""
+    """DC currents between msn and msp that set v(msp) - v(msn) to each target. The sweep runs
+    from 0 outward and stops 25 % past the targets: beyond the range the root leaves regulation
+    and the DC sweep can stop converging."""
     netlist = bench._env()[1]
-    text = deck(f"stability v_ms sweep {tag}", netlist, "Iinj msn msp dc 0", slope, icpt,
-                "dc Iinj -20u 80u 0.25u", "v(msp)-v(msn)")
+    folder = bench._env()[2]
+    probe = f"stab_vms_{tag}_slope"
+    values = bench.run(deck(f"stability v_ms per injected current {tag}", netlist,
+                            f"Iinj msn msp dc {INJ_PROBE_A:.6g}", slope, icpt,
+                            "op\nlet vp = v(msp) - v(msn)\necho \"RESULT vp $&vp\"", "v(msp)"), probe)
+    if "vp" not in values:
+        raise bench.BenchError(f"{probe}: no v_ms was measured")
+    ohms = values["vp"] / INJ_PROBE_A
+    if ohms <= 0:
+        raise bench.BenchError(f"{probe}: v_ms {values['vp']:.4g} V does not follow the injected current")
+    hi = 1.25 * max(targets_v) / ohms + INJ_STEP_A
+    lo = min(-INJ_STEP_A, 1.25 * min(targets_v) / ohms - INJ_STEP_A)
     name = f"stab_vms_{tag}"
-    bench.run(text, name)
-    current, vms = np.loadtxt(bench._env()[2] / name / "data.txt", usecols=(0, 1), unpack=True)
+    sweep = (f"dc Iinj 0 {lo:.6g} {-INJ_STEP_A:.6g}\nwrdata lo.txt v(msp)-v(msn) v(out)\n"
+             f"dc Iinj 0 {hi:.6g} {INJ_STEP_A:.6g}")
+    bench.run(deck(f"stability v_ms sweep {tag}", netlist, "Iinj msn msp dc 0", slope, icpt,
+                   sweep, "v(msp)-v(msn) v(out)"), name)
+    parts = [np.loadtxt(folder / name / f, usecols=(0, 1, 3)) for f in ("lo.txt", "data.txt")]
+    data = np.vstack([parts[0][::-1], parts[1][1:]])
+    current, vms, vout = data[:, 0], data[:, 1], data[:, 2]
     if np.any(np.diff(vms) <= 0):
         raise bench.BenchError(f"{name}: v_ms does not rise with the injected current")
     out = []
     for v in targets_v:
         if not vms[0] <= v <= vms[-1]:
             raise bench.BenchError(f"{name}: v_ms {v} V outside the sweep's {vms[0]:.3f}..{vms[-1]:.3f} V")
-        out.append(float(np.interp(v, vms, current)))
+        out.append((float(np.interp(v, vms, current)), float(np.interp(v, vms, vout))))
     return out
 
 
@@ -156,20 +174,25 @@ def judge(loop, results):
 def jobs():
     """Every (loop, where, call) of the bench."""
     rest = ("", law.SLOPE_POWER_ON, law.ICPT_MID)
+    ceiling = law.ceiling(bench.vdd())
     work = []
     for loop in ("cmfb", "fvf"):
         for label, cell, device, path in BREAKS[loop]:
             work.append((loop, label, (label, cell, device, path, "", rest[1], rest[2], "rest")))
     currents = injection_for([v * 1e-3 for v in VI_POINTS_MV], rest[1], rest[2], "vi")
     for (label, cell, device, path), in [BREAKS["vi"]]:
-        for mv, ims in zip(VI_POINTS_MV, currents):
+        for mv, (ims, _) in zip(VI_POINTS_MV, currents):
             work.append(("vi", f"{mv} mV", (label, cell, device, path, f"Iinj msn msp dc {ims:.6g}",
                                            rest[1], rest[2], f"{mv}mV")))
     for code in ROOT_CODES:
         currents = injection_for([na * 1e-9 * R_VI for na in ROOT_POINTS_NA], code, law.ICPT_MID,
                                  f"root{code}")
         for (label, cell, device, path), in [BREAKS["root"]]:
-            for na, ims in zip(ROOT_POINTS_NA, currents):
+            for na, (ims, vout) in zip(ROOT_POINTS_NA, currents):
+                if vout >= ceiling:
+                    print(f"root at {na} nA, code {code}: out {vout:.3f} V at or over the ceiling"
+                          f" {ceiling:.2f} V in the DC sweep, outside the range", flush=True)
+                    continue
                 work.append(("root", f"{na} nA, code {code}",
                              (label, cell, device, path, f"Iinj msn msp dc {ims:.6g}", code,
                               law.ICPT_MID, f"{na}nA_c{code}")))
@@ -185,6 +208,9 @@ def main():
             return point(loop, *args)
         except measure.NoValue as err:
             return err, None, None
+        except bench.BenchError as err:
+            print(f"{loop} at {where}: simulation failed, {err}", flush=True)
+            return bench.BenchError(str(err)), None, None
 
     done = bench.parallel(one, work, jobs=8)
     ceiling = law.ceiling(bench.vdd())
@@ -197,7 +223,10 @@ def main():
         label = where if vms is None else f"{where} (v_ms {vms * 1e3:.1f} mV, out {out:.3f} V)"
         results[loop].append((label, res))
     for loop in BREAKS:
-        judge(loop, results[loop])
+        judge(loop, [(where, res) for where, res in results[loop] if not isinstance(res, bench.BenchError)])
+    failed = [where for loop in BREAKS for where, res in results[loop] if isinstance(res, bench.BenchError)]
+    if failed:
+        raise bench.BenchError(f"{len(failed)} point(s) failed to simulate: {failed}")
     return 0
 
 
