@@ -666,6 +666,20 @@ with the cells copied under build/start/ gave, on the same day:
 | ff_cold | 0.25 us | 0.26 us | 1.33 us | 1.61 us | 1.61 us |
 | ff_hot | 0.26 us | 0.26 us | 0.79 us | 1.44 us | 1.44 us |
 
+With the root that is now the cell (botrms_sqrt, grown from the fourth attempt, its zero under
+5 uA at every corner) and the same OTA, the project's own configuration gave on the same day
+(`signoff sim signoff/botrmsprobe.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`):
+
+| corner | vcm | x common mode | ims | out | t_us |
+|---|---|---|---|---|---|
+| tt | 0.40 us | 0.40 us | 1.20 us | 1.33 us | 1.33 us |
+| ss_cold | 0.37 us | 0.37 us | 1.25 us | 1.52 us | 1.52 us |
+| ss_hot | 0.46 us | 0.46 us | 1.33 us | 1.48 us | 1.48 us |
+| ff_cold | 0.25 us | 0.25 us | 1.08 us | 1.16 us | 1.16 us |
+| ff_hot | 0.25 us | 0.26 us | 0.91 us | 1.01 us | 1.01 us |
+
+The fourth root's trouble at ss_cold and ff_cold, below, is gone with the cell's root.
+
 At ss_cold and ff_cold the fourth root itself holds the start-up back. In a scratch deck with
 an ideal current at its .op value into iin, the root alone did not settle in 6 us at either corner (it settled
 in 1.06 us at ss_hot). At those two corners its rest clamp is active at the operating point (c
@@ -843,12 +857,16 @@ I_o = k sqrt(i_sig + d) through the -20 and -10 dBm currents, over -25 to -20 dB
 | corner | law | fit_low | fit_high | from rest | 10 dB up / down | root loop: least PM, GM, DC gain | follower PM | iin, 50 nA to 25 uA |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.54 dB | 0.53 dB | 0.38 dB | 0.75 us | 0.63 / 0.37 us | 59.4 deg, 11.0 dB, 63.9 dB | 57.2 deg | 0.38 to 0.63 V |
-| ss_cold | 1.75 dB | 0.74 dB | 0.50 dB | 0.74 us | 1.06 / 0.85 us | no value (v_ms sweep does not converge) | no value | 0.46 to 0.67 V |
+| ss_cold | 1.75 dB | 0.74 dB | 0.50 dB | 0.74 us | 1.06 / 0.85 us | 70.9 deg, 14.9 dB, 64.9 dB | 58.1 deg (least of the three followers) | 0.46 to 0.67 V |
 | ss_hot | 1.70 dB | 0.54 dB | 0.43 dB | 0.96 us | 0.79 / 0.48 us | 60.5 deg, 11.4 dB, 64.0 dB | 57.7 deg | 0.36 to 0.64 V |
-| ff_cold | 1.33 dB | 0.84 dB | 0.32 dB | 0.55 us | 0.49 / 0.29 us | no value (root sweep at code 127 does not converge) | no value | 0.41 to 0.61 V |
+| ff_cold | 1.33 dB | 0.84 dB | 0.32 dB | 0.55 us | 0.49 / 0.29 us | 56.9 deg, 10.3 dB, 66.0 dB | 56.8 deg (least of the three followers) | 0.41 to 0.61 V |
 | ff_hot | 1.70 dB | 1.57 dB | 0.34 dB | 0.68 us | 0.23 / 0.48 us | 55.9 deg, 9.9 dB, 58.5 dB | 57.5 deg | 0.30 to 0.58 V |
 
-Every loop reading that gave a value has one 0 dB crossing. The root's loop crosses at 0.9 to
+The ss_cold and ff_cold loop figures come from `signoff sim signoff/botrmsprobe.toml stability
+--corner ss_cold,ff_cold` on the tree with the OTA's start-up legs (2026-12-24), after the bench's
+v_ms sweeps were limited to 25 % past their targets: the sweeps to 80 uA of injection had stopped
+converging beyond the range, where the core leaves regulation. Every loop reading has one 0 dB
+crossing. The root's loop crosses at 0.9 to
 2.3 MHz, and its least margins are at 50 nA and code 0. The follower is read at the rest point
 only. The root regulates from 50 nA to 25 uA or out's ceiling at codes 0 and 127 in the root
 bench at every corner. At ff_hot the clamp reference (145 to 157 nA) comes close to I_o at
@@ -858,9 +876,12 @@ The root's supply current at 5 uA is 115 uA (code 0) and 193 uA (code 127) at ss
 133 uA and 215 uA at ff_hot (scratch operating points as for the headroom). Most of it is the
 output copy, out / R_o. At code 127 out sits at its ceiling from about 5.7 uA.
 
-The whole-detector startup deck (`signoff sim signoff/botrmsprobe.toml startup --corner tt`,
-2026-12-24) reads 3.26 us: vcm and the x common mode within 5 mV from 0.40 us after the ramp, the
-OTA's output node from 2.89 us and out from 3.26 us.
+The whole-detector startup deck with the OTA's old bias legs read 3.26 us at tt (vcm and the x
+common mode within 5 mV from 0.40 us after the ramp, the OTA's output node from 2.89 us and out
+from 3.26 us). With the OTA's start-up legs in place (botrms_ota, Start-up) it reads 1.33 us at
+tt, 1.52 at ss_cold, 1.48 at ss_hot, 1.16 at ff_cold and 1.01 at ff_hot (`signoff sim
+signoff/botrmsprobe.toml startup`, 2026-12-24), so the root's clamp and bleeds, which come from
+the master that the pedestal uses, need no start-up path of their own.
 
 Against the rules, the cell still falls short in these places:
 
@@ -873,11 +894,9 @@ Against the rules, the cell still falls short in these places:
   the first part.
 - root_law (1.33 to 1.75 dB, no fit) and root_settle (0.55 to 0.96 us) stay over 0.15 dB and
   0.25 us. root_rest (1.0 us) is met at every corner.
-- The stability bench gives no value at ss_cold and ff_cold: its DC sweeps do not converge where
-  the core leaves regulation beyond the range (iin over 0.7 V at ss_cold, 17 uA injected; code 127
-  at ff_cold, 26 uA injected). At ff_hot the gain margin is 9.9 dB against 10.
+- At ff_hot the root loop's gain margin is 9.9 dB against the architecture's 10 dB (its phase
+  margin, the row, is 55.9 deg).
 - iin is 0.294 V at ff_hot and 36 nA, just under the 0.3 V floor. It is 0.301 V at 50 nA.
-- No bias leg of the root has its own start-up path yet, and the startup row reads 3.26 us at tt.
 - The supply current is over 0.15 mA at code 127, where out is at its ceiling.
 
 #### Testbenches
