@@ -12,15 +12,19 @@ TOP = ROOT / "cells" / "botrmsprobe.spice"
 
 # READING LENGTH
 # T of a CW reading from rest, per corner and level: the measured settling (make settling, the
-# first time the two windows agree within SETTLED_DB and stay so) plus 0.3 us, at most 2.5 us.
-# Levels between two entries take the longer T; above -10 dBm the -10 dBm entry holds.
+# earliest length from which every longer reading on a 2.2 us waveform is settled, at the model's
+# codes, 2026-12-24) plus 0.3 us, rounded up to 0.05 us. A level between two entries takes the
+# longer of the two. -30 dBm is read only outside CI, at the longest T allowed.
 T_READ_US = {
-    "tt":      {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
-    "ss_cold": {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
-    "ss_hot":  {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
-    "ff_cold": {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
-    "ff_hot":  {-30: 2.5, -25: 2.0, -20: 1.6, -10: 1.5},
+    "tt":      {-30: 2.5, -25: 1.40, -20: 1.10, -15: 1.20, -10: 1.30, -5: 1.45},
+    "ss_cold": {-30: 2.5, -25: 1.40, -20: 1.45, -15: 1.55, -10: 1.65, -5: 1.80},
+    "ss_hot":  {-30: 2.5, -25: 1.70, -20: 1.25, -15: 1.35, -10: 1.50, -5: 1.65},
+    "ff_cold": {-30: 2.5, -25: 1.35, -20: 1.05, -15: 1.05, -10: 1.20, -5: 1.30},
+    "ff_hot":  {-30: 2.5, -25: 1.50, -20: 1.25, -15: 1.30, -10: 1.30, -5: 1.10},
 }
+# Round 1 reads -20 dBm over a pre-offset of about 24 u, an ms signal near that of -10 dBm, so
+# the trim's readings take the longest T from -20 to -10 dBm.
+TRIM_LEVELS_SPAN = (-20, -10)
 T_READ_MAX = 2.5e-6
 T_MEAN = 0.1e-6      # s: 240 cycles at 2.4 GHz, 100 at 1 GHz
 SETTLE_GAP = 0.2e-6  # s: the earlier window ends this much before the reading's
@@ -57,17 +61,25 @@ def vdd():
 
 
 def read_time(p_dbm, corner_name=None):
-    """T (s) of a CW reading at p_dbm at the corner: the entry at or below p_dbm."""
-    table = T_READ_US.get(corner_name or corner())
+    """T (s) of a CW reading at p_dbm at the corner."""
+    name = corner_name or corner()
+    table = T_READ_US.get(name)
     if table is None:
-        raise BenchError(f"no reading length for corner {corner_name or corner()!r}")
+        raise BenchError(f"no reading length for corner {name!r}")
     below = [p for p in table if p <= p_dbm]
+    above = [p for p in table if p >= p_dbm]
     if not below:
-        raise BenchError(f"no reading length at {p_dbm} dBm (table starts at {min(table)} dBm)")
-    t = table[max(below)] * 1e-6
+        raise BenchError(f"no reading length at {p_dbm} dBm (the table starts at {min(table)} dBm)")
+    t = max(table[max(below)], table[min(above)] if above else 0.0) * 1e-6
     if t > T_READ_MAX + 1e-12:
         raise BenchError(f"reading length {t * 1e6:g} us at {p_dbm} dBm is over {T_READ_MAX * 1e6:g} us")
     return t
+
+
+def trim_read_time():
+    """T (s) of the trim's readings: the longest from -20 to -10 dBm at this corner."""
+    lo, hi = TRIM_LEVELS_SPAN
+    return max(read_time(p) for p in range(lo, hi + 1, 5))
 
 
 def deck(title, slope, icpt, source, tstop, measures, saves="v(out)", step=T_STEP, print_step=None):
@@ -171,9 +183,12 @@ def trim_from_cw(bench_name):
     """The production routine's first two rounds on this bench's own CW transients (no shared
     results); the caller reads the levels at the codes and closes the trim with trim.follow."""
     from botrms import law, trim
+    t_trim = trim_read_time()
+    print(f"trim readings {t_trim * 1e6:g} us; levels " +
+          ", ".join(f"{p} dBm {read_time(p) * 1e6:g} us" for p in sorted(T_READ_US[corner()])), flush=True)
     result = trim.trim(None, part=f"{bench_name}@{corner()}", verify=False,
                        b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()),
-                       read_many=lambda reqs: parallel(lambda r: read_cw(*r, tag="trim_"), reqs))
+                       read_many=lambda reqs: parallel(lambda r: read_cw(*r, tstop=t_trim, tag="trim_"), reqs))
     print_trim(result, "r2_")
     for r in result.rounds:
         figure(f"{r.name}_s", r.s)

@@ -45,7 +45,7 @@ T_STEP = 25e-12
 # Each sweep starts at 0 and runs outward in halves: a sweep that starts at its far end can find
 # the driver's CM loop railed and stay there.
 GATE_SWEEP_UA = (-110.0, 110.0, 2.0)         # from the reference gate into the input gate: +-0.32 V over 2.9 kohm
-MS_SWEEP_UA = (-4.0, 18.0, 0.4)              # between msn and msp: v_ms about -0.2 to 0.9 V
+MS_SWEEP_UA = (-4.0, 13.0, 0.4)              # between msn and msp: v_ms about -0.2 to 0.65 V; beyond it the root leaves regulation at ss_cold and the sweep stops converging
 ROOT_FINE_UA = (-0.6, 1.0, 0.02)             # added at the root's input, about its pedestal
 ROOT_COARSE_UA = (1.0, 32.0, 1.0)
 RHO_UA = 0.5

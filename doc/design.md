@@ -38,7 +38,24 @@ For a first-order averaging from rest the two windows differ by about
 the root's own settling from rest is added. The two-tone readings last 2.0 us and average over
 their last 1.0 us.
 
-SETTLING_TABLE
+Measured settling of each level from rest at the model's codes (`make settling`: `signoff sim
+signoff/botrmsprobe.toml settling` at each corner, 2026-12-24; ss_cold after the model's OTA
+sweep was cut to 13 uA, the rest on the tree before that change, whose cells are the same), and
+the T that the benches use:
+
+| corner | codes | -25 dBm | -20 dBm | -15 dBm | -10 dBm | -5 dBm | T, -25 / -20 / -15 / -10 / -5 dBm |
+|---|---|---|---|---|---|---|---|
+| tt | 37, 475 | 1.09 us | 0.77 us | 0.87 us | 0.99 us | 1.14 us | 1.40 / 1.10 / 1.20 / 1.30 / 1.45 us |
+| ss_cold | 13, 486 | 1.09 us | 1.12 us | 1.21 us | 1.34 us | 1.48 us | 1.40 / 1.45 / 1.55 / 1.65 / 1.80 us |
+| ss_hot | 38, 474 | 1.37 us | 0.93 us | 1.03 us | 1.16 us | 1.31 us | 1.70 / 1.25 / 1.35 / 1.50 / 1.65 us |
+| ff_cold | 36, 482 | 1.00 us | 0.72 us | 0.75 us | 0.85 us | 0.98 us | 1.35 / 1.05 / 1.05 / 1.20 / 1.30 us |
+| ff_hot | 78, 424 | 1.17 us | 0.94 us | 0.98 us | 0.96 us | 0.80 us | 1.50 / 1.25 / 1.30 / 1.30 / 1.10 us |
+
+The -25 dBm reading is the slowest at every corner but ss_cold, where the root's loop is slowest
+at the top (its 10 dB step up takes 1.06 us there). The trim's readings take the longest T from
+-20 to -10 dBm of their corner, because round 1 reads -20 dBm over a pre-offset of about 24 u,
+an ms signal near that of -10 dBm. The -30 dBm stretch level settles in 2.47 us at tt with the
+fourth root (the same bench over 2.5 us); it is read only by `make stretch`, at 2.5 us.
 
 cw and the main job's sweep take the first two rounds on their own readings, read every level at
 the codes side by side, and close the trim with `trim.follow` on the -20 and -10 dBm readings
