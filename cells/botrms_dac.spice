@@ -6,7 +6,7 @@ XMi0c ibias ibias yi0 vss sg13_lv_nmos w=20u l=2u ng=10 ; 1 uA/um at L 2, gm/ID 
 XMi0 yi0 yi0 vss vss sg13_lv_nmos w=20u l=2u ng=10
 XMn1 yn1 yi0 vss vss sg13_lv_nmos w=10u l=2u ng=5     ; 10 uA into the PMOS master
 XMn1c vpb ibias yn1 vss sg13_lv_nmos w=10u l=2u ng=5  ; cascode: Vds equal to the diode's
-XMn2 yn2 yi0 vss vss sg13_lv_nmos w=2u l=2u           ; 2 uA into the slope-DAC master
+XMn2 yn2 yi0 vss vss sg13_lv_nmos w=1.995u l=2u       ; 2 uA into the slope-DAC master, 0.25 % narrow: centres i_ref over the corners
 XMn2c vpd ibias yn2 vss sg13_lv_nmos w=2u l=2u
 XMn3 vpc yi0 vss vss sg13_lv_nmos w=1u l=4u           ; about 1 uA for the PMOS cascode bias
 *

@@ -2,8 +2,9 @@ Design review
 =============
 
 Every finding of the reviews of the plan: the first review (DR1 to DR10), the review of the
-first cut at the corners (DR11 to DR20), the second review of the plan (R2.1, R2.2) and the
-review of the revised plan (DR21 to DR28). The test or run names a bench of
+first cut at the corners (DR11 to DR20), the second review of the plan (R2.1, R2.2), the
+review of the revised plan (DR21 to DR28) and the review of the corners and the model (DR29 to
+DR43, with the additions from the trace of the model's noise deck). The test or run names a bench of
 ``signoff/botrmsprobe.toml``, a pytest case under ``tests/`` or a make target; each status
 names the run that gave its figures.
 
@@ -197,3 +198,93 @@ names the run that gave its figures.
      - Offset measured in volts against the DAC's reach at every corner.
      - icpt_dac, icpt_step, the model's offset over 40 seeds, benches/offset.sp
      - step 57.8 to 72.4 uV against 75.3 uV, met; reach +-29.5 to +-37.0 mV against systematic + 4 sigma of 69.1 mV from the model's seeds at ss_cold (.ci/run on a clean clone of a81a60e) and 70 to 81 mV from benches/offset.sp, open after three recorded attempts (icpt_reach)
+   * - DR29
+     - The root's linear error detector spreads its loop gain 180:1 over 50 nA to 25 uA: 8 deg at ff_hot, and the -25 dBm reading moves +5.4 to +8.3 dB between its windows at 1.0 us.
+     - serious
+     - The cell is now the log-domain root grown from the fourth attempt (core at lower densities, the pedestal 1 % under 5 uA, one bleed each side, the rest clamp's reference from the pedestal's master).
+     - stab_root at every corner; root, root_step, root_rest, root_fit_low, root_fit_high at every corner; law_m25
+     - STATUS_DR29
+   * - DR30
+     - A reading of about 1 us with the root at most 0.25 us cannot be met by a weak-inversion core that keeps its law.
+     - serious
+     - T per level and corner from the measured settling plus 0.3 us (make settling, bench.T_READ_US), at most 2.5 us; the root from rest within 1.0 us (own row root_rest); root_settle kept at 0.25 us with out_of_reach records.
+     - every reading's settled check; root_rest; root_settle; make settling
+     - STATUS_DR30
+   * - DR31
+     - At 1.08 V, -40 C the root leaves regulation from 3 uA, round 1 reads S = 6.33 V/V and the trim is refused.
+     - serious
+     - The new root regulates from 50 nA to 25 uA or out's ceiling at codes 0 and 127 at every corner (iin 0.46 to 0.67 V at ss_cold).
+     - root at ss_cold; law_m15 and mismatch_yield at ss_cold
+     - STATUS_DR31
+   * - DR32
+     - Start-up takes 3.1 to 4.7 us: the OTA's nA bias legs and the root's rest.
+     - serious
+     - The OTA's three slow legs (vbp, vbt, vbd) carry four times their current at the same density; the root's clamp and bleeds come from the pedestal's master.
+     - startup at every corner
+     - STATUS_DR32
+   * - DR33
+     - Ten bits of intercept at 0.1 u a step reach at most 51 u at u_spread's floor against 110 u of offset and pre-offset.
+     - serious
+     - Not built yet: the offset and noise work (the levers of the architecture's ms offset budget).
+     - the offset run against icpt_dac's reach; mismatch_yield
+     - open (icpt_reach on signoff/pending)
+   * - DR34
+     - Round 1's pre-offset passes every ms-domain compression; a secant carries it into round 2 and lands it 0.3 to 0.5 u low.
+     - serious
+     - Round 2's and round 3's intercepts from round 1's measured sensitivity; a third round wherever verification asks for it; cw closes its trim on its own readings at the final codes and prints the model's codes beside its own.
+     - tests/test_trim.py::test_round_2_intercept_from_round_1_sensitivity_not_the_secant, ::test_verification_that_finds_the_law_off_takes_round_3_from_its_readings, ::test_follow_*; flat_1g and law_m25 at every corner
+     - STATUS_DR34
+   * - DR35
+     - CI with ss_cold trimming and longer readings: 354 to 397 CPU-min, 48 to 54 min of wall time.
+     - serious
+     - T per level and corner from the measured settling; the -30 dBm readings in make stretch; flat, step and two_tone from the model's codes; the budget kept in README.
+     - the whole .ci/run on a clean clone, wall and user time in README
+     - STATUS_DR35
+   * - DR36
+     - A pre-offset of systematic + 4 sigma leaves a -4 sigma part with a negative systematic offset reading zero at -20 dBm.
+     - minor
+     - Not built yet: pre-offset 4 sigma - systematic + 3 u (the offset and noise work).
+     - pytest of round 1 at -4 sigma with a negative systematic offset
+     - open
+   * - DR37
+     - The driver's gain row (+-1.5 dB of tt) is wider than u's range allows.
+     - minor
+     - Not built yet: the driver's gain row follows u's range (the offset and noise work).
+     - drv_gain and u_spread at every corner and the crossings
+     - open; drv_gain and u_spread met at every corner on today's rows (signoff run below)
+   * - DR38
+     - The output noise at -25 dBm is 10 uV/sqrt(Hz) flat to 1 MHz; 58 % from the OTA's folding PMOS and 19 % from its tails through the 9 uS input.
+     - serious
+     - Not built yet: a V-to-I that does not buy its range with Gm (the offset and noise work).
+     - the model's noise figure at every corner with its contributors; vi_lin
+     - open (the model prints noise_est_uv, an estimate)
+   * - DR39
+     - The routine's stated 0.3 mV rms spends the error budget's whole noise row as one sigma.
+     - serious
+     - Not built yet: readings of about 0.1 mV rms and 2.3 uV/sqrt(Hz) at out at -20 dBm (the offset and noise work). Verification now carries a guard band of 2 sigma of the stated reading error.
+     - the model's noise at -20 and -25 dBm; tests/test_reading_accuracy.py
+     - open; the guard band: tests/test_trim.py::test_the_guard_band_is_two_sigma_of_the_stated_reading_error, tests/test_reading_accuracy.py (pytest passes)
+   * - DR40
+     - The quad's overdrive lever at fixed current and L raises sigma as fast as it lowers offset over u.
+     - serious
+     - Not built yet: the quad's channel length at constant area and current, after the seeds run on the core and the OTA apart (the offset and noise work).
+     - the offset run split into core and OTA at ss_cold and ff_cold; flat_1g, sat_margin, drv_top
+     - open
+   * - DR41
+     - The compression bound applied to the pre-offset misses round 1's measured b of up to 8 sigma + 3 u.
+     - minor
+     - Not built yet: the bound tested on round 1's measured b and round 1 correcting short (the offset and noise work); the third round that closes such a part is in the routine.
+     - pytest at +2 and +3 sigma with compression at the budget's row
+     - open
+   * - DR42
+     - The DAC's reach rule counted only the final code, not round 1's pre-offset.
+     - minor
+     - Not built yet: the reach rule counts round 1's pre-offset (the offset and noise work).
+     - pytest of the routine at today's reach; the offset run against icpt_dac
+     - open (icpt_reach)
+   * - DR43
+     - Three smallest-u corners were named; the step at 0.74 mV is 0.108 u.
+     - minor
+     - One reference: u_spread's floor (0.753 mV) sets the step (75.3 uV).
+     - icpt_step and u_spread at every corner
+     - STATUS_DR43
