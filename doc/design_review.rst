@@ -6,7 +6,8 @@ first cut at the corners (DR11 to DR20), the second review of the plan (R2.1, R2
 review of the revised plan (DR21 to DR28) and the review of the corners and the model (DR29 to
 DR43, with the additions from the trace of the model's noise deck). The test or run names a bench of
 ``signoff/botrmsprobe.toml``, a pytest case under ``tests/`` or a make target; each status
-names the run that gave its figures.
+names the run that gave its figures. Run A is `signoff run signoff/botrmsprobe.toml` on the tree
+of 2026-12-24 with the log-domain root, before the slope DAC's master was centred.
 
 .. list-table::
    :header-rows: 1
@@ -23,31 +24,31 @@ names the run that gave its figures.
      - serious
      - Round 1 starts at intercept 512 + 447, a pre-offset of about 24 u at S = 4; power-on 512 stays the untrimmed state.
      - tests/test_trim.py::test_dr1_parts_at_every_offset_trim; mismatch_yield (model bench)
-     - routine done, pytest passes at -1.1 and 0 sigma; +-4 sigma parts are listed misses (intercept reach, about +-34 u at S = 4); on transistors and in the model round 1 reads at code 959 at every corner; mismatch_yield has 40 refused samples at ss_cold for the slope reach (the signoff run of 2026-12-23 with the model bench)
+     - routine done, pytest passes at -1.1 and 0 sigma; +-4 sigma parts are listed misses (intercept reach); every nominal corner trims on transistors and in the model (run A); mismatch_yield 17 of 40 (run A), open
    * - DR2
      - A quad sized for offset loads x with 100 to 220 fF; sized for bandwidth its offset is 6 to 10 u.
      - serious
      - Quad sized for bandwidth (2 um^2 a device, two separate instances each) at gm/ID 24 behind followers three times the quad's width; 10-bit intercept DAC.
      - cw prints its codes at every corner; the model bench's offset_mv and offset_u (seeds 1 to 40 at ss_cold); benches/offset.sp
-     - ms offset 4.3 mV mean, 16.2 mV sigma over 38 of the 40 seeds at ss_cold (model, .ci/run on a clean clone of a81a60e); open with icpt_reach
+     - ms offset of the nominal part 1.7 to 5.6 mV at the five corners (model, run A); over the seeds open with icpt_reach
    * - DR3
      - cw could not give model_agree from readings taken at other codes.
      - serious
-     - cw reads -30 to -5 dBm again at the final codes; agreement uses only those.
+     - cw reads -25 to -5 dBm again at the final codes (-30 dBm in make stretch); agreement uses only those.
      - cw's agree_db at its final codes; model_agree
-     - agree_m15 to agree_m5 within 0.20 dB at the four corners that trim, -20 dBm too at ff_cold and ff_hot; agree_db has no value because -25 dBm is unsettled at every corner (the signoff run of 2026-12-23 with the model bench); open
+     - agree_db 0.12 to 0.25 dB at every corner, all five levels read at cw's final codes (run A), met
    * - DR4
      - A 6-bit slope DAC cannot cover the spread of S.
      - serious
      - 7-bit slope DAC, i_ref = (21 + n) x 50 nA.
      - tests/test_law.py::test_slope_dac_law_reach_and_steps; dac (i_ref within 1 %); the model's s_reach_db; cw's r1_s
-     - i_ref within 0.07 to 0.96 % (dac); untrimmed S at ss_cold needs slope code -7 on transistors and in the model, -2 to -11 over the 40 seeds (the signoff run of 2026-12-23 with the model bench); a 10 LSB fixed part still fell short and was reverted (failure notes); open
+     - i_ref within 0.74 % at every code and corner (dac, 2026-12-24); the nominal ss_cold part trims at slope 13 to 14 (run A); 8 of the 40 ss_cold samples still fall outside the slope reach (mismatch_yield, open)
    * - DR5
      - The -20/-10 dBm fit turns compression at -5 dBm into a false intercept.
      - serious
      - The fit carries one curvature constant g on the RF term; the trim aims at s_target(g).
      - tests/test_trim.py::test_dr5_*; law_m25, law_m5, law_m30 at ff_cold
-     - routine done; law_m5 -0.29 dB at tt, -0.18 ss_hot, -0.27 ff_cold, -0.41 ff_hot (the signoff run of 2026-12-23 on the tree with the split-tail driver); law_m25 no value (root), open
+     - routine done; law_m5 -0.32 to -0.20 dB and law_m25 -0.10 to +0.99 dB at every corner (run A); the curvature constants stay open (routine_constants)
    * - DR6
      - A CM level set as vdd - IR leaves the FVF window at the corner ends.
      - serious
@@ -77,7 +78,7 @@ names the run that gave its figures.
      - serious
      - A refused part is a failed sample with its reason on a line not starting with Error.
      - the model bench (pass = 0 with the reason on a line not starting with Error, exit 0); tests/test_trim.py refusal cases; the planted fault (not built)
-     - done in the bench: 40 values at ss_cold, every one a refused sample with its reason (.ci/run on a clean clone of a81a60e); the planted fault waits until the nominal ss_cold part trims (fault_dr10 on pending)
+     - done in the bench: 40 values at ss_cold, 17 pass and 23 refused or failed with their reasons (run A); the planted fault is not built yet (fault_dr10)
    * - DR11
      - Slope DAC pass switches with 0.39 V of Vgs at ss_cold: i_ref 1.18 uA at code 32.
      - serious
@@ -95,7 +96,7 @@ names the run that gave its figures.
      - serious
      - four recorded attempts (failure notes, botrms_sqrt): the cell in place, a reworked core, a log-domain error detector, the same with a folded error amplifier and a rest clamp; none meets both law and settling
      - root (root_law) at every corner; stab_root
-     - open: root_law 3.45 to 7.37 dB (the signoff run of 2026-12-23 on the tree with the split-tail driver); the fourth attempt 2.20 to 2.54 dB with loops of 54 to 71 deg, kept out because its constant 1 to 2 MHz crossing leaves readings unsettled
+     - the root regulates from 50 nA to 25 uA at every corner (root, 2026-12-24); root_law 1.33 to 1.75 dB, out of reach with three records; the law after the two-point fit is open (root_fit_low, root_fit_high)
    * - DR14
      - The intercept step scales with R_o; the estimate from S misses by 29 % at ss_hot.
      - serious
@@ -119,7 +120,7 @@ names the run that gave its figures.
      - serious
      - as DR13: the third and fourth attempts make the loop gain nearly constant (54 to 71 deg) but do not settle the readings
      - stab_root at codes 0 and 127
-     - open: stab_root 8.0 deg at ff_hot and no crossing where the root leaves regulation (the signoff run of 2026-12-23 on the tree with the split-tail driver); the fourth attempt 57.9 to 59.9 deg in the whole detector at tt and ff_hot
+     - stab_root 55.9 to 70.9 deg at codes 0 and 127 at every corner (run A), met; gain margin 9.9 dB at ff_hot against the architecture's 10 dB
    * - DR18
      - The driver's CM loop has 21 to 38 deg and no loop gain at ss_cold.
      - serious
@@ -131,13 +132,13 @@ names the run that gave its figures.
      - serious
      - readings of 1.0 us with the settled check; averaging 64 to 97 ns; the root's settling from rest is open (DR13)
      - every reading's settled check; root_step
-     - open: -25 dBm readings unsettled at every corner that trims (+0.11 to +8.3 dB between windows), root_settle 0.25 to 4.71 us (the signoff run of 2026-12-23 on the tree with the split-tail driver)
+     - every reading settles inside its T at every level and corner (run A); root_settle out of reach, root_rest met
    * - DR20
      - CI took 118.5 of 120 min while two corners refused early.
      - serious
      - Readings of 1.0 us, rounds side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - 37.4 min wall and 276 min user for the whole .ci/run on a clean clone of 067789e (39.5 and 291 for a1295c5, 43.1 and 319 for a81a60e), under 45 min and near 5 CPU-hours, over the Architecture's 4; open (ci_budget)
+     - open: run A took 65 min and 479 CPU-min; the clean-clone CI is in README (ci_budget)
    * - DR21
      - A CM loop that steers a source beside each load cannot hold x.
      - serious
@@ -149,13 +150,13 @@ names the run that gave its figures.
      - serious
      - tau 64 to 97 ns; the settled test compares the window with one ending 0.2 us earlier.
      - ota_tau; every reading's settled check
-     - ota_tau 62.8 to 95.0 ns (the signoff run of 2026-12-23 on the tree with the split-tail driver); the settled check is in every reading, met for the averaging; the root is open (DR19)
+     - ota_tau 62.8 to 95.0 ns; every reading settled at every corner (run A), met
    * - DR23
      - out reaches its ceiling at ss_cold in round 1 and the root loses regulation.
      - serious
      - R_o on a copy of I_o outside the loop; round 1 at slope 12; a reading at the ceiling is refused.
      - tests/test_trim.py::test_round_1_stays_under_the_ceiling_*, ::test_a_reading_at_the_ceiling_is_refused; stab_root
-     - pytest passes; the root's loop in regulation up to out's ceiling is open (DR17)
+     - pytest passes; the root's loop in regulation up to out's ceiling at every corner (stab_root, run A), done
    * - DR24
      - The fit applies the compression to the pedestal too.
      - serious
@@ -185,7 +186,7 @@ names the run that gave its figures.
      - minor
      - u within 0.6x to 1.6x of tt at every corner: the driver's degeneration in rhigh cancels the rppd corner (gm Rs / 2 = 0.75).
      - u_spread (drv) at every corner; cw's r1_s; the model's k_rf and s_untrimmed
-     - u 0.64x to 1.57x of tt, met after three recorded attempts; ss_cold still refuses the trim, round 1 S +6.2 dB over tt of which u gives +2.0 dB and the root (DR13) the rest (the signoff run of 2026-12-23 with the model bench)
+     - u 0.64x to 1.57x of tt, met; the untrimmed S at ss_cold is 5.13 V/V at code 32 and the nominal part trims (model, run A)
    * - R2.1
      - Round 2 can clip the -20 dBm reading and ship a part reading zero at -25 dBm.
      - serious
@@ -203,25 +204,25 @@ names the run that gave its figures.
      - serious
      - The cell is now the log-domain root grown from the fourth attempt (core at lower densities, the pedestal 1 % under 5 uA, one bleed each side, the rest clamp's reference from the pedestal's master).
      - stab_root at every corner; root, root_step, root_rest, root_fit_low, root_fit_high at every corner; law_m25
-     - STATUS_DR29
+     - stab_root 55.9 to 70.9 deg at every corner, law_m25 -0.10 to +0.99 dB at every corner (run A); root_rest 0.55 to 0.96 us, met; root_fit_low 0.53 to 1.57 dB and root_fit_high 0.32 to 0.50 dB, open (signoff/pending)
    * - DR30
      - A reading of about 1 us with the root at most 0.25 us cannot be met by a weak-inversion core that keeps its law.
      - serious
      - T per level and corner from the measured settling plus 0.3 us (make settling, bench.T_READ_US), at most 2.5 us; the root from rest within 1.0 us (own row root_rest); root_settle kept at 0.25 us with out_of_reach records.
      - every reading's settled check; root_rest; root_settle; make settling
-     - STATUS_DR30
+     - every level settles inside its T at every corner (run A: law_m25 to law_m5 all have values); root_rest met; root_settle out of reach with three records (doc/attempts/)
    * - DR31
      - At 1.08 V, -40 C the root leaves regulation from 3 uA, round 1 reads S = 6.33 V/V and the trim is refused.
      - serious
      - The new root regulates from 50 nA to 25 uA or out's ceiling at codes 0 and 127 at every corner (iin 0.46 to 0.67 V at ss_cold).
      - root at ss_cold; law_m15 and mismatch_yield at ss_cold
-     - STATUS_DR31
+     - law_m15 +0.38 dB and law_model 0.48 dB at ss_cold (run A); mismatch_yield has 40 values, 17 pass (open)
    * - DR32
      - Start-up takes 3.1 to 4.7 us: the OTA's nA bias legs and the root's rest.
      - serious
      - The OTA's three slow legs (vbp, vbt, vbd) carry four times their current at the same density; the root's clamp and bleeds come from the pedestal's master.
      - startup at every corner
-     - STATUS_DR32
+     - startup 1.01 to 1.52 us at every corner (signoff sim startup, 2026-12-24; run A), met
    * - DR33
      - Ten bits of intercept at 0.1 u a step reach at most 51 u at u_spread's floor against 110 u of offset and pre-offset.
      - serious
@@ -233,13 +234,13 @@ names the run that gave its figures.
      - serious
      - Round 2's and round 3's intercepts from round 1's measured sensitivity; a third round wherever verification asks for it; cw closes its trim on its own readings at the final codes and prints the model's codes beside its own.
      - tests/test_trim.py::test_round_2_intercept_from_round_1_sensitivity_not_the_secant, ::test_verification_that_finds_the_law_off_takes_round_3_from_its_readings, ::test_follow_*; flat_1g and law_m25 at every corner
-     - STATUS_DR34
+     - pytest passes; flat_1g -0.59 to +0.41 dB and law_m25 -0.10 to +0.99 dB at every corner (run A); ss_hot took a third round in cw
    * - DR35
      - CI with ss_cold trimming and longer readings: 354 to 397 CPU-min, 48 to 54 min of wall time.
      - serious
      - T per level and corner from the measured settling; the -30 dBm readings in make stretch; flat, step and two_tone from the model's codes; the budget kept in README.
      - the whole .ci/run on a clean clone, wall and user time in README
-     - STATUS_DR35
+     - open: run A took 65 min and 479 CPU-min; the clean-clone CI is in README (ci_budget)
    * - DR36
      - A pre-offset of systematic + 4 sigma leaves a -4 sigma part with a negative systematic offset reading zero at -20 dBm.
      - minor
@@ -287,4 +288,4 @@ names the run that gave its figures.
      - minor
      - One reference: u_spread's floor (0.753 mV) sets the step (75.3 uV).
      - icpt_step and u_spread at every corner
-     - STATUS_DR43
+     - icpt_step 57.9 to 72.4 uV and u_spread met at every corner (run A), done

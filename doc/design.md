@@ -201,33 +201,71 @@ One part costs about 50 s of CPU at tt (DC deck 12 s, the transient 10 s, .ac 5 
 3 to 5 s a slope code, 2 s an intercept code), so the 40 samples at ss_cold cost about 35 min of
 CPU spread over the cores.
 
-Results of the signoff run of 2026-12-23 with the model bench (the clean-clone CI of a81a60e gave the same figures):
+Results of `signoff run signoff/botrmsprobe.toml` on this tree before the slope DAC's master was
+centred (run A on the pending list, 2026-12-24). The model's codes come from its own trim; cw's
+from its transient readings, and agreement is read at cw's codes.
 
-| corner | codes | law_err_db | law at -25 dBm | k_rf | offset (mV) | agreement with cw, -15 to -5 dBm |
-|---|---|---|---|---|---|---|
-| tt | 37, 494 | 0.59 | -0.59 | 0.685 | 1.37 | 0.04 to 0.16 dB |
-| ss_cold | refused (slope code -7) | no value | no value | 0.717 | 0.64 | cw refuses too |
-| ss_hot | 36, 500 | 0.36 | -0.11 | 0.673 | 0.91 | 0.03 to 0.20 dB |
-| ff_cold | 33, 499 | 0.64 | -0.64 | 0.698 | 1.05 | 0.04 to 0.18 dB (-20 dBm too) |
-| ff_hot | 80, 470 | 0.89 | +0.89 | 0.664 | 2.82 | 0.01 to 0.15 dB (-20 dBm too) |
+| corner | model's codes | cw's codes | law_err_db | model's law at -25 dBm | k_rf | offset (mV) | agree_db, worst level |
+|---|---|---|---|---|---|---|---|
+| tt | 37, 475 | 38, 476 | 0.59 | +0.59 | 0.685 | 2.59 | 0.17 dB (-20 dBm) |
+| ss_cold | 13, 486 | 14, 488 | 0.48 | -0.09 | 0.717 | 1.68 | 0.25 dB (-25 dBm) |
+| ss_hot | 38, 474 | 40, 475 | 0.51 | +0.51 | 0.673 | 2.68 | 0.21 dB (-20 dBm) |
+| ff_cold | 36, 482 | 36, 484 | 0.45 | -0.40 | 0.698 | 2.08 | 0.18 dB (-25 dBm) |
+| ff_hot | 78, 424 | 81, 424 | 0.96 | +0.96 | 0.664 | 5.64 | 0.12 dB (-20 dBm) |
 
-The model's trims use a third round. At tt, after two rounds, the intercept sits about 0.5 u low
-and -25 dBm reads near the root's floor, where its law is 2 to 3 dB low, and the routine refuses
-the part at verification. The third round lands 5 codes higher and is verified. cw keeps two
-rounds, because its third-round reading at -20 dBm does not settle in 1.0 us (failure notes), so
-cw's final -20 and -25 dBm readings at tt and ss_hot, and -25 dBm everywhere, give no value, and
-agree_db with them. Where both exist, the model agrees with the transistors within 0.20 dB.
+Every corner trims now, ss_cold included, and the model agrees with the transistors within
+0.25 dB at all five levels at every corner. The model reads higher than the transistors by 0.08
+to 0.25 dB from -25 to -10 dBm; at -5 dBm the two agree within 0.11 dB. cw's codes sit 0 to 3
+slope codes and 0 to 2 intercept codes above the model's.
 
-Over the 40 seeds at ss_cold every part is refused for the slope DAC's reach, as the nominal part
-is. The ms offset at the OTA input is 4.3 mV mean and 16.2 mV sigma over the 38 seeds that gave one
-(.ci/run on a clean clone of a81a60e; offset.sp gave 17.3 mV sigma with the earlier driver).
+Over the 40 seeds at ss_cold, 17 parts pass. The routine refuses 8 for the slope DAC's reach
+(their round-1 S is 5.3 to 6.5 V/V at code 12), 5 for a measured K_IC under its band (the
+sensitivity reading at codes 959 and 1023 carries round 1's pre-offset and the part's own offset
+into the root's and the V-to-I's compression) and 2 for the intercept DAC's reach. The model
+can't compose a reading for 4 (a reading needs the root below its fine sweep), and 4 trim but
+read 1.00 to 1.66 dB. The offset and noise work addresses the first three groups.
 
-The output noise estimate is 10.9 to 12.0 mV rms at the -25 dBm operating point (1.7 to 1.9 dB of
-the reading). The density at out is flat near 8 uV/sqrt(Hz) up to a few MHz and falls above about
-10 MHz. It is noise at the root's input, the pedestal's and the OTA's, amplified by the root's gain
-near its floor. This is an estimate from .noise at a DC operating point, and it has not been
-traced to its devices. Taken at face value it is about 40 times the reading noise that the routine
-needs (0.3 mV rms, trim.py), so it is the first thing to check once the root is reworked.
+### Error budget from the model
+
+`make budget` runs the bench `budget` at the five corners (2026-12-24, this tree before the slope
+DAC's master was centred). It trims the model with the production routine, then trims it again
+with one block made ideal at a time, and gives the largest law error from -25 to -5 dBm and its
+value at -25, -15 and -5 dBm. The ideal root is out^2 fitted as a straight line in the input
+current over its straight part. The ideal core carries the small-signal ms gain at -30 dBm
+linearly in Vrms^2 and is trimmed with g = 0. The ideal V-to-I is the OTA's slope at rest. The
+continuous DAC keeps the routine's codes and moves the intercept to the fractional code that puts
+the fitted offset at its aim, and the slope to the target S.
+
+| corner | model, worst (-25 / -15 / -5 dBm) | continuous DAC | ideal root | ideal core, g = 0 | ideal V-to-I |
+|---|---|---|---|---|---|
+| tt | 0.59 (+0.59 / +0.37 / -0.43) | 0.45 (+0.31 / +0.33 / -0.45) | 0.41 (+0.31 / +0.27 / -0.41) | 0.91 (+0.91 / +0.15 / +0.00) | 0.59 |
+| ss_cold | 0.48 (-0.09 / +0.39 / -0.48) | 0.49 (-0.10 / +0.38 / -0.49) | 0.59 (+0.24 / +0.39 / -0.59) | 0.81 (+0.81 / +0.15 / +0.32) | 0.48 |
+| ss_hot | 0.51 (+0.51 / +0.30 / -0.39) | 0.56 (+0.56 / +0.29 / -0.41) | 0.40 (+0.40 / +0.29 / -0.39) | 1.33 (+1.33 / +0.21 / +0.12) | 0.51 |
+| ff_cold | 0.45 (-0.40 / +0.42 / -0.42) | 0.48 (-0.14 / +0.39 / -0.48) | 0.47 (+0.47 / +0.31 / -0.39) | 0.24 (+0.13 / +0.19 / +0.01) | 0.44 |
+| ff_hot | 0.96 (+0.96 / +0.27 / -0.33) | 0.79 (+0.79 / +0.25 / -0.33) | 0.62 (+0.62 / +0.25 / -0.22) | 1.01 (+1.01 / +0.08 / -0.11) | 0.96 |
+
+The sources do not add. Each ideal block is trimmed again, and the fit moves the errors between
+levels. Three things stand out:
+
+- ff_hot's 0.96 dB sits at -25 dBm. The root accounts for 0.34 dB of it: its rest clamp holds I_o
+  up at the bottom of the range at ff_hot, where the clamp's reference (145 to 157 nA) is largest
+  against I_o (root_fit_low, 1.57 dB at ff_hot). The intercept DAC's half step accounts for
+  0.17 dB (the routine's code is 0.46 codes from the continuous one). The rest is the aim of the
+  fit (law.B_AIM_U) and the curvature constant, which centre the law over the range and lift
+  -25 dBm. The V-to-I adds nothing measurable.
+- Removing the core's compression and trimming with g = 0 makes -25 dBm worse at four corners.
+  The routine's g centres the compression of the whole chain, which the root's law shares, so the
+  core's compression partly cancels the root's at the bottom of the range.
+- The -20 dBm reading sits at +0.34 to +0.48 dB on transistors and in the model at every corner
+  (cw, run A). That is where the routine puts it: s_target(g) centres the compressed law over
+  -25 to -5 dBm, so the trim points read high and the ends low.
+
+The output noise estimate at the -25 dBm operating point, with the new root, is 12 mV rms at tt,
+6.8 mV at ss_cold, 12.6 mV at ss_hot, 12.2 mV at ff_cold and 14.4 mV at ff_hot (run A, 10 kHz to
+10 GHz). This is an estimate from .noise at a DC operating point. The trace of the model's noise
+deck in the architecture (Budgets, output noise) puts most of it in the OTA's folding PMOS and
+tails, referred to the OTA's input by its 9 uS Gm. It is about 40 times the reading noise that
+the routine needs, and the offset and noise work carries it.
 
 ## botrms_core: driver and squarer
 
@@ -740,6 +778,14 @@ the unit and its cascode under 1.08 V. So the root's iref input was changed to h
 (an NMOS diode with an LV cascode, see below), and the pass keeps its overdrive at every corner.
 The dump diode (NMOS, 4 um by 2 um) sits at 0.1 to 0.35 V with the dumped current, so an off pass
 device has its lower terminal above its grounded gate and leaks nothing out of iref.
+
+The root grown from the fourth attempt puts a quarter of i_ref into its core and holds the pin
+lower (0.32 to 0.40 V at ss_cold, 0.14 to 0.26 V at ff_hot). With the pin that low the DAC's
+cascodes see more Vds at ff_hot and i_ref read 1.0008 % high at code 32 there. The master copy
+Mn2 is therefore 0.25 % narrow, which centres the i_ref error over the corners: -0.59 % at
+ss_cold to +0.74 % at ff_hot, and the least pass overdrive is 288 mV at ss_cold (`signoff sim
+signoff/botrmsprobe.toml dac --corner C`, 2026-12-24). S moves by -0.01 dB, which the slope
+trim absorbs.
 
 #### Operating-point rules
 

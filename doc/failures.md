@@ -382,4 +382,29 @@ at the root's zero.
 - **The same bench still gives no value at ss_cold and ff_cold.** The v_ms sweep at ss_cold stops
   at 17 uA injected, where iin passes 0.7 V and the core leaves regulation, and the code-127
   sweep at ff_cold stops at 26 uA. Twice-wide log diodes (to lower iin at the top) did not change
-  either. Open.
+  either. Fix, in the bench: the v_ms sweeps run from 0 outward and stop 25 % past their
+  targets, and root points whose out is over the ceiling in the sweep are left out; stab_root
+  then reads 70.9 deg at ss_cold and 56.9 deg at ff_cold (`signoff sim ... stability`,
+  2026-12-24).
+
+## Readings, the model and the slope DAC with the new root
+
+Runs of 2026-12-24 on the tree with the root and the OTA's start-up legs merged.
+
+- **The model's DC deck failed at ss_cold** (make settling): the OTA sweep, a current from msn
+  to msp up to 18 uA, stopped converging at 16.8 uA, where v_ms is far past any reading and the
+  root leaves regulation. Fix: the sweep stops at 13 uA (v_ms about 0.65 V).
+- **The new root's iref input took dac_iref to 1.0008 % at ff_hot, code 32** (signoff run of
+  this tree, run A on the pending list), against 0.96 % with the earlier root. Cause: Mri went
+  from 4 um in two fingers to 8 um in four, so the iref pin sat 45 mV lower (0.186 V) and the
+  DAC's PMOS cascodes saw more Vds. A pin lifted back with 1 um fingers gave 0.96 % but took
+  dac_switch to 193.7 mV at ss_cold, and 1.5 um fingers gave 0.98 % and 262 mV, but moved the
+  root's fit_low at ff_hot from 1.57 to 1.69 dB and the model's law at ff_hot from 0.96 to
+  0.975 dB, too close to 1 dB. Fix: the root kept as it was, and the slope DAC's master copy
+  Mn2 made 0.25 % narrow, which centres the i_ref error over the corners (-0.59 to +0.74 %,
+  `signoff sim signoff/botrmsprobe.toml dac`).
+- **Four mismatch samples were refused because the model could not compose a reading** (run A):
+  a part whose offset moves the intercept code far down needs the root below the model's fine
+  sweep, which starts 0.6 uA under the pedestal. Not mended yet (signoff/pending,
+  mismatch_yield).
+
