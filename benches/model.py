@@ -54,15 +54,21 @@ def main():
     bench.figure("s_reach_db", min(20 * math.log10(s_hi / s_target), 20 * math.log10(s_target / s_lo)))
 
     try:
-        errors = {p: law.law_error_db(m.out(p, result.slope, result.icpt), p) for p in LEVELS_EXT}
+        errors = {p: law.law_error_db(m.out(p, result.slope, result.icpt), p) for p in law.STEP_LEVELS_DBM}
     except (model.OutOfRange, ValueError) as err:
         return failed(f"the law at the final codes: {err}")
     for p in law.LEVELS_DBM:
         bench.figure(f"law_m{-p}_db", errors[p])
-    worst = max(abs(errors[p]) for p in law.STEP_LEVELS_DBM)
+    worst = max(abs(e) for e in errors.values())
     bench.figure("law_err_db", worst)
-    bench.figure("law_err_ext_db", max(abs(e) for e in errors.values()))
     bench.figure("margin_db", 1.0 - worst)
+
+    # the stretch levels below -25 dBm: a miss there gives no stretch figure, the sample stands
+    try:
+        ext = [abs(law.law_error_db(m.out(p, result.slope, result.icpt), p)) for p in LEVELS_EXT if p < -25]
+        bench.figure("law_err_ext_db", max([worst, *ext]))
+    except (model.OutOfRange, ValueError) as err:
+        print(f"stretch law: no value, {err}", flush=True)
 
     noise = m.noise_v(result.slope, result.icpt)
     out25 = m.out(-25, result.slope, result.icpt)
@@ -77,4 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.command(main, errors=(model.ModelError,))
+    bench.command(main, errors=(model.ModelError,), background=True)

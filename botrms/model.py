@@ -44,10 +44,11 @@ F_LOW = 1e6
 T_STEP = 25e-12
 # Each sweep starts at 0 and runs outward in halves: a sweep that starts at its far end can find
 # the driver's CM loop railed and stay there.
-GATE_SWEEP_UA = (-110.0, 110.0, 2.0)         # from the reference gate into the input gate: +-0.32 V over 2.9 kohm
+GATE_SWEEP_UA = (-110.0, 110.0, 4.0)         # from the reference gate into the input gate: +-0.32 V over 2.9 kohm
 MS_SWEEP_UA = (-4.0, 13.0, 0.4)              # between msn and msp: v_ms about -0.2 to 0.65 V; beyond it the root leaves regulation at ss_cold and the sweep stops converging
-ROOT_FINE_UA = (-0.6, 1.0, 0.02)             # added at the root's input, about its pedestal
-ROOT_COARSE_UA = (1.0, 32.0, 1.0)
+ROOT_LOW_UA = (-1.5, 0.0, 0.02)              # added at the root's input, under its pedestal to the clamp
+ROOT_FINE_UA = (0.0, 1.0, 0.02)              # above it, where the lowest levels read
+ROOT_COARSE_UA = (2.0, 32.0, 2.0)           # out^2 nearly straight: linear interpolation within 0.001 dB
 RHO_UA = 0.5
 PHASES = 256
 NOISE_F = (1e4, 1e10)         # Hz: a reading repeated over 100 us at the bottom; the 2 pF, the averaging and the root set the top
@@ -293,7 +294,8 @@ wrdata rf.txt vms vf
     def _root(self, slope):
         if slope in self.root:
             return self.root[slope]
-        control = f"""{_halves("iroot", ROOT_FINE_UA, "i(vsig) v(out)", "fine")}
+        control = f"""{_halves("iroot", ROOT_LOW_UA, "i(vsig) v(out)", "low")}
+{_halves("iroot", ROOT_FINE_UA, "i(vsig) v(out)", "fine")}
 dc iroot {ROOT_COARSE_UA[0]}u {ROOT_COARSE_UA[1]}u {ROOT_COARSE_UA[2]}u
 wrdata coarse.txt i(vsig) v(out)
 """
@@ -301,7 +303,7 @@ wrdata coarse.txt i(vsig) v(out)
             f"model: root against its input current, slope code {slope}", slope, law.ICPT_MID, control,
             extra="Iroot 0 iin dc 0"))
         pieces = []
-        for name in ("fine_lo.txt", "fine_hi.txt", "coarse.txt"):
+        for name in ("low_lo.txt", "fine_hi.txt", "coarse.txt"):
             added, (isig, out) = self._table(folder, name, 2)
             pieces.append((isig + added, out))
         i_in = np.concatenate([p[0] for p in pieces])

@@ -142,12 +142,15 @@ and about 130 s of CPU a simulated microsecond:
 | supply | 2 at tt with RF (and 2 without) | 1.5 us | 3.0 us | 7 min |
 | sum of the transients | | | 117 us | 254 min |
 
-Beside them: the model, about 60 s of CPU a part, 45 parts in the model bench and 16 more in cw,
-flat, step and two_tone (about 61 min); the stability bench at five corners and again under the
-fault ota_rz (about 40 min); the unit decks, the faults and pytest (about 15 min). The planned
-total is about 370 CPU-min, over the 5 CPU-hours (ci_budget on `signoff/pending`). The longest
-chain is cw at ss_cold: the model beside round 1, then round 1, round 2 and the levels, each
-stage's readings side by side.
+Beside them: the model, 75 s of CPU a part at tt run alone (one model sample costs the same),
+45 parts in the model bench and 16 more in cw, flat, step and two_tone (about 76 min); the
+stability bench, about 160 s of CPU a corner, at five corners and again under the fault ota_rz
+(about 16 min); the unit decks, the faults and pytest (about 15 min). The planned total is about
+360 CPU-min, over the 5 CPU-hours (ci_budget on `signoff/pending`). The longest chain is cw at a
+corner where verification asks for a third round: round 1, round 2, the levels and the levels
+again, each stage's readings side by side, with the model built beside round 1. The benches
+without such a chain (model, stability, supply, flat, two_tone) run at nice 3
+(bench.NICE_BACKGROUND), so that cw's readings keep their cores.
 
 ## The two commands
 

@@ -403,8 +403,30 @@ Runs of 2026-12-24 on the tree with the root and the OTA's start-up legs merged.
   0.975 dB, too close to 1 dB. Fix: the root kept as it was, and the slope DAC's master copy
   Mn2 made 0.25 % narrow, which centres the i_ref error over the corners (-0.59 to +0.74 %,
   `signoff sim signoff/botrmsprobe.toml dac`).
-- **Four mismatch samples were refused because the model could not compose a reading** (run A):
-  a part whose offset moves the intercept code far down needs the root below the model's fine
-  sweep, which starts 0.6 uA under the pedestal. Not mended yet (signoff/pending,
-  mismatch_yield).
+- **Four mismatch samples were refused because the model could not compose a reading** (run A
+  and the clean-clone CI of 30e8ef6). Three failed at -30 dBm, a stretch level that the sample's
+  pass does not use, and one at -20 dBm, 0.06 uA under the root sweep, which started 0.6 uA under
+  the pedestal. Fix: the sample is judged on -25 to -5 dBm alone, a miss below -25 dBm gives no
+  stretch figure, and the root sweep runs from 1.5 uA under the pedestal in 20 nA steps
+  (`signoff sim signoff/botrmsprobe.toml model --corner tt --samples 0`: codes unchanged, law
+  0.576 dB against 0.574 dB before).
+
+## The CI budget
+
+- **CI failed with cw at ss_hot not finished after 45 minutes** (the project's CI of b710058,
+  4159 s). The same tree took 55.4 min on a clean clone here, with cw at ss_hot done in 35 min.
+  Cause: cw's chain at ss_hot is four stages of readings (round 1, round 2, the levels, round 3's
+  levels), and every stage ran three times slower than alone because about 25 ngspice runs
+  shared the 8 cores. The CI machine is about a quarter slower again. Fix: the benches without
+  such a chain (model, stability, supply, flat, two_tone) run at nice 3, so cw's readings keep
+  their cores, and the model's part costs less (gate sweep in 4 uA steps, the root's coarse
+  sweep in 2 uA steps).
+- **Halving the averaging capacitor does not shorten the readings.** With C_D at 0.46 pF
+  (`signoff sim signoff/botrmsprobe.toml settling` at tt and ss_cold on a copy of the tree,
+  2026-12-24) the settling at tt moved
+  from 1.09 / 0.77 / 0.87 / 0.99 / 1.14 us (-25 to -5 dBm) to 1.07 / 0.83 / 0.74 / 0.92 / 1.09 us,
+  and at ss_cold from 1.09 / 1.12 / 1.21 / 1.34 / 1.48 us to 0.94 / 1.02 / 1.14 / 1.29 / 1.44 us.
+  Cause: the tail of a high-level reading at ss_cold decays with about 145 ns, slower than the
+  averaging's 97 ns, so the root's loop at the top of its range sets it. Not adopted: T would
+  fall by 0.05 us or less at most levels.
 
