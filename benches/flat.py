@@ -13,4 +13,4 @@ def reading(label, slope, icpt):
 
 
 if __name__ == "__main__":
-    bench.command(lambda: bench.compare("flat", reading, ("1g", "2g4")), background=True)
+    bench.command(lambda: bench.compare("flat", reading, ("1g", "2g4")))

@@ -83,4 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.command(main, errors=(model.ModelError,), background=True)
+    bench.command(main, errors=(model.ModelError,))

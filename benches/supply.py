@@ -36,4 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.command(main, background=True)
+    bench.command(main)

@@ -20,4 +20,4 @@ def reading(case, slope, icpt):
 
 
 if __name__ == "__main__":
-    bench.command(lambda: bench.compare("two_tone", reading, ("tones", "cw")), background=True)
+    bench.command(lambda: bench.compare("two_tone", reading, ("tones", "cw")))

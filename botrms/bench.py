@@ -32,7 +32,6 @@ SETTLED_DB = 0.01    # dB: the two windows' largest difference for a settled rea
 T_STEP = 25e-12      # s: trapezoidal, 17 points a 2.4 GHz cycle: the ms mean ~0.9 % low at 2.4 GHz
                      # (quadratic from 0.6 % at 20 ps, 3.1 % at 40 ps; <0.05 % at 1 GHz)
 C_LOAD = 2e-12       # F: the ADC's sample capacitor on out
-NICE_BACKGROUND = 3  # half a reading's share of a core while cw's readings run
 
 
 class BenchError(RuntimeError):
@@ -270,14 +269,10 @@ def compare(bench_name, read, labels):
     return 0
 
 
-def command(main, errors=(), no_value_exit=0, background=False):
+def command(main, errors=(), no_value_exit=0):
     """Entry of a command bench. A part the routine refuses or a reading that did not settle is
     printed and gives no value (exit no_value_exit); a failed simulation exits 1."""
     from botrms import trim
-    if background:
-        # cw's three or four stages of readings are the run's longest chain: a bench without
-        # such a chain yields its cores to them and takes what is left
-        os.nice(NICE_BACKGROUND)
     try:
         sys.exit(main())
     except trim.TrimError as err:

@@ -148,9 +148,10 @@ stability bench, about 160 s of CPU a corner, at five corners and again under th
 (about 16 min); the unit decks, the faults and pytest (about 15 min). The planned total is about
 360 CPU-min, over the 5 CPU-hours (ci_budget on `signoff/pending`). The longest chain is cw at a
 corner where verification asks for a third round: round 1, round 2, the levels and the levels
-again, each stage's readings side by side, with the model built beside round 1. The benches
-without such a chain (model, stability, supply, flat, two_tone) run at nice 3
-(bench.NICE_BACKGROUND), so that cw's readings keep their cores.
+again, each stage's readings side by side, with the model built beside round 1. cw's readings
+at the five corners fill the 8 cores by themselves (15 to 25 ngspice runs a stage), so cw at
+ss_hot took 35 min of the run (the clean-clone CI of 23ae2a2); its guard against a hung run is
+75 min.
 
 ## The two commands
 

@@ -417,10 +417,13 @@ Runs of 2026-12-24 on the tree with the root and the OTA's start-up legs merged.
   4159 s). The same tree took 55.4 min on a clean clone here, with cw at ss_hot done in 35 min.
   Cause: cw's chain at ss_hot is four stages of readings (round 1, round 2, the levels, round 3's
   levels), and every stage ran three times slower than alone because about 25 ngspice runs
-  shared the 8 cores. The CI machine is about a quarter slower again. Fix: the benches without
-  such a chain (model, stability, supply, flat, two_tone) run at nice 3, so cw's readings keep
-  their cores, and the model's part costs less (gate sweep in 4 uA steps, the root's coarse
-  sweep in 2 uA steps).
+  shared the 8 cores. The CI machine is about a quarter slower again. First fix tried: the
+  benches without such a chain (model, stability, supply, flat, two_tone) at nice 3. In the
+  clean-clone CI of 23ae2a2 cw at ss_hot still took 35 min, because cw's own readings at the five
+  corners (15 to 25 ngspice runs a stage) fill the cores by themselves; the nice was taken out.
+  Fix: cw's guard against a hung run is 75 min, and the model's part costs less (gate sweep in
+  4 uA steps, the root's coarse sweep in 2 uA steps). The CPU budget itself stays open
+  (ci_budget).
 - **Halving the averaging capacitor does not shorten the readings.** With C_D at 0.46 pF
   (`signoff sim signoff/botrmsprobe.toml settling` at tt and ss_cold on a copy of the tree,
   2026-12-24) the settling at tt moved
