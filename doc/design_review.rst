@@ -138,7 +138,7 @@ of 2026-12-24 with the log-domain root, before the slope DAC's master was centre
      - serious
      - Readings of 1.0 us, rounds side by side, one-round codes for flat, step and two_tone.
      - CI's wall and user time in README
-     - open: run A took 65 min and 479 CPU-min; the clean-clone CI is in README (ci_budget)
+     - open: the clean-clone CI of 49eebf9 took 63.8 min and 472 CPU-min (README, ci_budget)
    * - DR21
      - A CM loop that steers a source beside each load cannot hold x.
      - serious
@@ -240,7 +240,7 @@ of 2026-12-24 with the log-domain root, before the slope DAC's master was centre
      - serious
      - T per level and corner from the measured settling; the -30 dBm readings in make stretch; flat, step and two_tone from the model's codes; the budget kept in README.
      - the whole .ci/run on a clean clone, wall and user time in README
-     - open: run A took 65 min and 479 CPU-min; the clean-clone CI is in README (ci_budget)
+     - open: the clean-clone CI of 49eebf9 took 63.8 min and 472 CPU-min (README, ci_budget)
    * - DR36
      - A pre-offset of systematic + 4 sigma leaves a -4 sigma part with a negative systematic offset reading zero at -20 dBm.
      - minor
