@@ -127,7 +127,7 @@ of wall time (3,830 s) and 472 min of user time (28,307 s) on 8 cores, ending `S
 with exit 0. That is under CI's 100-minute bar but over the architecture's 45 minutes and
 5 CPU-hours (ci_budget on `signoff/pending`). The clean-clone CI of 23ae2a2, the same benches
 with the others at nice 3, took 57.3 min and 426 min of user time. Later commits change only
-documents.
+documents and one comment in botrms/model.py; no CI was run on them.
 
 The budget of the architecture is 5 CPU-hours and 45 minutes on 8 cores. Its transients, with the
 reading lengths of `bench.T_READ_US` (the measured settling of each level and corner plus 0.3 us)
