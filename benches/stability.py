@@ -122,8 +122,8 @@ def injection_for(targets_v, slope, icpt, tag):
     return out
 
 
-def point(loop, label, cell, device, path, stimulus, slope, icpt, tag):
-    """Loop gain at one break and operating point: the margins, v_ms and out."""
+def loop_gain(loop, label, cell, device, path, stimulus, slope, icpt, tag):
+    """Loop gain T(f) at one break and operating point: (f, T, the operating point's values)."""
     folder = bench._env()[2]
     netlist = bench._env()[1].read_text()
     text, net = broken_netlist(netlist, cell, device)
@@ -146,7 +146,12 @@ def point(loop, label, cell, device, path, stimulus, slope, icpt, tag):
     tv = -(dv[:, 1] + 1j * dv[:, 2]) / (dv[:, 4] + 1j * dv[:, 5])
     iv = di[:, 1] + 1j * di[:, 2]
     ti = -(1 + iv) / iv
-    t = measure.loop_gain(tv, ti)
+    return f, measure.loop_gain(tv, ti), values
+
+
+def point(loop, label, cell, device, path, stimulus, slope, icpt, tag):
+    """Margins of the loop gain at one break and operating point, v_ms and out."""
+    f, t, values = loop_gain(loop, label, cell, device, path, stimulus, slope, icpt, tag)
     return measure.margins(f, t), values.get("vms"), values.get("out")
 
 

@@ -43,6 +43,28 @@ def last_outside(t, v, target, band, t_from):
     return float(t[seg][k + 1] - t_from)
 
 
+def peak_to_peak(t, v, t_from, t_to):
+    """Largest minus smallest sample of v from t_from to t_to. NoValue with fewer than two
+    samples there."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    seg = (t >= t_from) & (t <= t_to)
+    if seg.sum() < 2:
+        raise NoValue(f"fewer than two samples between {t_from:.4g} and {t_to:.4g} s")
+    return float(v[seg].max() - v[seg].min())
+
+
+def letting_go(currents, low, high):
+    """Keys of `currents` whose value, as a share of the largest, lies strictly between low and
+    high: where a clamp lets go. NoValue when a current is negative or not finite, or all are 0."""
+    values = np.array(list(currents.values()), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise NoValue("clamp currents must be finite and not negative")
+    deepest = values.max()
+    if deepest <= 0:
+        raise NoValue("the clamp holds nowhere in the scan")
+    return [key for key, value in currents.items() if low < value / deepest < high]
+
+
 def _window_means(t, v, ends, width):
     """Mean of v over [end - width, end] for each end, by the trapezoid rule on v's own samples."""
     area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
@@ -78,6 +100,14 @@ def loop_gain(tv, ti):
     T = (Tv Ti - 1) / (Tv + Ti + 2)."""
     tv, ti = np.asarray(tv, dtype=complex), np.asarray(ti, dtype=complex)
     return (tv * ti - 1) / (tv + ti + 2)
+
+
+def peak_gain_db(t):
+    """Largest |T| in dB over the sweep: under 0 dB, a loop can have no crossing."""
+    t = np.asarray(t, dtype=complex)
+    if t.size == 0 or not np.all(np.isfinite(t)):
+        raise NoValue("no loop gain, or one that is not finite")
+    return float(20 * np.log10(np.abs(t).max()))
 
 
 def margins(f, t):

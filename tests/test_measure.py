@@ -122,6 +122,47 @@ def test_margins_without_one_crossing_give_no_value():
         measure.margins(f[::-1], _two_pole(f, 1000.0, 1e3, 1e6))
 
 
+def test_peak_gain_of_a_peaked_loop_and_of_one_under_0_db():
+    f = np.logspace(1, 10, 501)
+    flat = _two_pole(f, 0.5, 1e3, 1e6)
+    assert measure.peak_gain_db(flat) == pytest.approx(20 * np.log10(0.5), abs=1e-3)
+    q = 4.0
+    peaked = 0.5 / (1 - (f / 3e6) ** 2 + 1j * f / (3e6 * q))
+    assert measure.peak_gain_db(peaked) == pytest.approx(20 * np.log10(0.5 * q / np.sqrt(1 - 1 / (4 * q * q))), abs=0.01)
+    assert measure.peak_gain_db(peaked[::-1]) == measure.peak_gain_db(peaked)
+    with pytest.raises(measure.NoValue, match="not finite"):
+        measure.peak_gain_db(np.array([1.0, np.nan]))
+    with pytest.raises(measure.NoValue, match="no loop gain"):
+        measure.peak_gain_db(np.array([]))
+
+
+# ---------------------------------------------------------------- stillness
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_to_peak_of_a_ringing_rest_and_its_window(sign):
+    t = np.linspace(0, 20e-6, 20001)
+    v = 0.027 + sign * 2e-3 * np.sin(2 * np.pi * 3e6 * t)    # a limit cycle of 4 mV peak-to-peak
+    v[t < 1e-6] += sign * 0.05                                 # a kick before the window is left out
+    assert measure.peak_to_peak(t, v, 10e-6, 20e-6) == pytest.approx(4e-3, rel=2e-3)
+    assert measure.peak_to_peak(t, np.full_like(t, 0.027), 10e-6, 20e-6) == 0.0
+    with pytest.raises(measure.NoValue, match="fewer than two samples"):
+        measure.peak_to_peak(t, v, 21e-6, 22e-6)
+
+
+def test_letting_go_picks_the_codes_between_the_shares_in_either_order():
+    currents = {470: 300e-9, 471: 290e-9, 472: 150e-9, 473: 20e-9, 474: 5e-9, 475: 1e-12}
+    assert measure.letting_go(currents, 0.05, 0.95) == [472, 473]
+    backwards = dict(reversed(list(currents.items())))
+    assert sorted(measure.letting_go(backwards, 0.05, 0.95)) == [472, 473]
+    assert measure.letting_go(currents, 0.01, 0.99) == [471, 472, 473, 474]
+    with pytest.raises(measure.NoValue, match="holds nowhere"):
+        measure.letting_go({1: 0.0, 2: 0.0}, 0.05, 0.95)
+    with pytest.raises(measure.NoValue, match="finite"):
+        measure.letting_go({1: 1e-9, 2: float("nan")}, 0.05, 0.95)
+    with pytest.raises(measure.NoValue, match="negative"):
+        measure.letting_go({1: 1e-9, 2: -1e-9}, 0.05, 0.95)
+
+
 # ---------------------------------------------------------------- start-up
 
 @pytest.mark.parametrize("sign", [1, -1])

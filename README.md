@@ -188,7 +188,7 @@ matplotlib and pytest). CI (`.ci/run`) installs the Debian packages they need an
   `doc/attempts/` the records of the root's attempts that the out-of-reach rows cite.
 - `benches/`: plain decks (unit benches of each block, `tap_z`, `startup`, `sat_margin`,
   `vi_lin`) and command benches (`cw`, `model`, `flat`, `step`, `two_tone`, `stability`,
-  `supply`, `sweep`); `crossings.toml` and `crossings.py` for `make crossings`.
+  `rest`, `supply`, `sweep`); `crossings.toml` and `crossings.py` for `make crossings`.
 - `botrms/`: the detection law (`law.py`), the production trim (`trim.py`), the model that
   composes a part from its blocks' simulations (`model.py`), readings of the whole detector
   (`bench.py`) and their stimulus (`stimulus.py`), the one ngspice runner (`spice.py`), the benches' measurements
