@@ -83,17 +83,19 @@ XMk3 x3 x0 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 XMc3 g3 n0 x3 vss sg13_lv_nmos w=4u l=1u
 *
 * REST CLAMP
-* With no input the loop would turn Mg off. Mgk compares a copy of Mg's current with Mfl's at c,
-* and below it Mce lifts e, so the rest state keeps Mg near 140 nA at tt and va near its working
-* range. Above it c sits near vdd and Mce is off. Rsk stays at 20 kohm while Rs is 12 kohm. Note
-* that the clamp still holds I_o up at code 0 and 36 nA, the bottom of the fit range.
+* With no input the loop would turn Mg off. Mgk copies Mg and compares its current with Mfl's at
+* c. Below it the diode Mcd takes the shortfall and Mce returns four times that into the error
+* node e, so Mg rests just under Mfl's current and va near its working range. The diode keeps c a
+* low-impedance node, so the clamp's loop has one integrator, e behind Cm. Above the reference c
+* sits near vdd and both are off. Rsk stays at 20 kohm while Rs is 12 kohm. Note that the clamp
+* still holds I_o up at code 0 and 36 nA, the bottom of the fit range.
 XRsk vdd rsk vss rppd w=0.5u l=38.5u                 ; 20 kohm
 XMgk c va rsk vdd sg13_lv_pmos w=8u l=1u ng=2        ; copy of Mg
 XMfl yfl vpb vdd vdd sg13_lv_pmos w=1u l=16u         ; 130 nA at tt: L 20 um settled ss_hot in 1.04 us
 XMfd yfl yfl vss vss sg13_lv_nmos w=1u l=2u
 XMfs c yfl vss vss sg13_lv_nmos w=1u l=2u            ; 1:1 with Mfd
-XMcs ce vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=4      ; 5 uA: more than the first stage can pull from e
-XMce e c ce vdd sg13_lv_pmos w=0.5u l=1u             ; narrow: about 1 pA when off
+XMcd c c vdd vdd sg13_lv_pmos w=0.5u l=1u            ; diode: c a low-impedance node
+XMce e c vdd vdd sg13_lv_pmos w=2u l=1u              ; 4 x the shortfall (5 x: 48 deg); L 1 um: 0.4 nA into e when off at ff_hot
 *
 * OUTPUT
 XRso vdd rso vss rppd w=15u l=23u                   ; Rs / 30

@@ -4,7 +4,8 @@ Design review
 Every finding of the reviews of the plan: the first review (DR1 to DR10), the review of the
 first cut at the corners (DR11 to DR20), the second review of the plan (R2.1, R2.2), the
 review of the revised plan (DR21 to DR28) and the review of the corners and the model (DR29 to
-DR43, with the additions from the trace of the model's noise deck). The test or run names a bench of
+DR43, with the additions from the trace of the model's noise deck), and the rest state at trimmed
+codes (DR44). The test or run names a bench of
 ``signoff/botrmsprobe.toml``, a pytest case under ``tests/`` or a make target; each status
 names the run that gave its figures. Run A is `signoff run signoff/botrmsprobe.toml` on the tree
 of 2026-12-24 with the log-domain root, before the slope DAC's master was centred.
@@ -289,3 +290,9 @@ of 2026-12-24 with the log-domain root, before the slope DAC's master was centre
      - One reference: u_spread's floor (0.753 mV) sets the step (75.3 uV).
      - icpt_step and u_spread at every corner
      - icpt_step 57.9 to 72.4 uV and u_spread met at every corner (run A), done
+   * - DR44
+     - No input at trimmed codes: the rest clamp oscillates.
+     - serious
+     - Diode at c, four-to-one return into e.
+     - stab_clamp, rest_pp (rest bench)
+     - 57 to 68 deg at five corners (signoff sim rest, 2026-12-25), met

@@ -883,11 +883,31 @@ rest clamp holds it. The clamp reference (Mfl, 131 nA at tt) and the bleeds come
 master as the pedestal, so they follow its corner spread. The intercept DAC trims the remaining
 offset in the detector.
 
-With no input the loop would turn Mg off. The clamp copies Mg (Mgk on 20 kohm) and, while the
-copy carries less than Mfl, lifts the error node e, so Mg rests near 140 nA at tt (code 32). Mfl was
-shortened from 20 to 16 um because the step from rest at ss_hot took 1.04 us with the longer one. Mg's degeneration was
-cut from 20 to 12 kohm so that va keeps room at code 127 and 25 uA. With 20 kohm va fell towards
-0.3 V at tt and the whole-detector DC sweep of the stability bench stopped converging there.
+With no input the loop would turn Mg off. The clamp copies Mg (Mgk on 20 kohm) and compares the
+copy with Mfl's reference at c. While the copy carries less, the diode Mcd takes the shortfall and
+Mce returns four times it into the error node e. With no input the error amplifier pulls I_e
+from e, so Mg rests I_e / 4 under the reference. I_e is 10 to 150 nA at the trimmed codes and
+up to 210 nA at intercept 0, so Mg rests at 67 to 161 nA against a reference of 113 to 157 nA
+(scratch operating points of the whole detector at the five corners, 2026-12-25):
+
+    i_clamp = K (I_ref - I_gk),   K = W(Mce) / W(Mcd) = 4,   I_g(rest) = I_ref - I_e / K
+
+The diode makes c a low-impedance node, and the clamp's loop has a single integrator, e behind
+the Miller capacitor. Where the root's own loop is weak (no input at high slope codes, where the
+bleeds swamp I4) the loop gain is that of the integrator,
+
+    T(s) = K gm(Mgk) / (s Cm),   f_0 = 4 x 3.6 uS / (2 pi x 1.1 pF) = 2.1 MHz at 130 nA,
+
+and elsewhere the root's loop takes part of the returned current, which lowers the DC gain to 4 to
+23 dB. The limit on K is the phase of the Miller stage and of the root's loop near 2 MHz. K = 5
+took the margin at tt to 48 deg, and K = 4 keeps at least 57 deg. Above the reference c sits near
+vdd and both devices are off. Mce's 1 um length keeps the current it leaks into e at 0.4 nA at
+ff_hot (the error amplifier absorbs it with a 31 uV offset).
+
+Mfl was shortened from 20 to 16 um because the step from rest at ss_hot took 1.04 us with the
+longer one. Mg's degeneration was cut from 20 to 12 kohm so that va keeps room at code 127 and
+25 uA. With 20 kohm va fell towards 0.3 V at tt and the whole-detector DC sweep of the stability
+bench stopped converging there.
 
 #### Operating-point rules
 
@@ -925,10 +945,9 @@ Two sums are tight:
 
 #### Results
 
-Runs of 2026-12-24, schematic with the wire estimates: `signoff sim signoff/botrmsprobe.toml
-root --corner C` and `... root_step --corner C`. The stability figures come from the same bench
-run with three jobs at a time (a private configuration under build/ whose stability command is
-benches/stability.py with jobs=3, otherwise the same). The law is the root_law figure (offset
+Runs of 2026-12-25, schematic with the wire estimates: `signoff sim signoff/botrmsprobe.toml
+root --corner C`, `... root_step --corner C`, `... stability --corner C` and `... rest --corner C`
+at the five corners. The law is the root_law figure (offset
 anchored at 50 nA, no fit). fit_low and fit_high are the largest |error| after a fit
 I_o = k sqrt(i_sig + d) through the -20 and -10 dBm currents, over -25 to -20 dBm and -20 to
 -5 dBm, worst of codes 0, 32, 127 and of u at 0.64x, 1x and 1.57x. The 10 dB steps go from
@@ -936,18 +955,15 @@ I_o = k sqrt(i_sig + d) through the -20 and -10 dBm currents, over -25 to -20 dB
 
 | corner | law | fit_low | fit_high | from rest | 10 dB up / down | root loop: least PM, GM, DC gain | follower PM | iin, 50 nA to 25 uA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.54 dB | 0.53 dB | 0.38 dB | 0.75 us | 0.63 / 0.37 us | 59.4 deg, 11.0 dB, 63.9 dB | 57.2 deg | 0.38 to 0.63 V |
-| ss_cold | 1.75 dB | 0.74 dB | 0.50 dB | 0.74 us | 1.06 / 0.85 us | 70.9 deg, 14.9 dB, 64.9 dB | 58.1 deg (least of the three followers) | 0.46 to 0.67 V |
-| ss_hot | 1.70 dB | 0.54 dB | 0.43 dB | 0.96 us | 0.79 / 0.48 us | 60.5 deg, 11.4 dB, 64.0 dB | 57.7 deg | 0.36 to 0.64 V |
-| ff_cold | 1.33 dB | 0.84 dB | 0.32 dB | 0.55 us | 0.49 / 0.29 us | 56.9 deg, 10.3 dB, 66.0 dB | 56.8 deg (least of the three followers) | 0.41 to 0.61 V |
-| ff_hot | 1.70 dB | 1.57 dB | 0.34 dB | 0.68 us | 0.23 / 0.48 us | 55.9 deg, 9.9 dB, 58.5 dB | 57.5 deg | 0.30 to 0.58 V |
+| tt | 1.54 dB | 0.53 dB | 0.38 dB | 0.76 us | 0.63 / 0.37 us | 59.3 deg, 11.0 dB, 63.9 dB | 57.2 deg | 0.38 to 0.63 V |
+| ss_cold | 1.75 dB | 0.74 dB | 0.50 dB | 0.73 us | 1.06 / 0.85 us | 70.8 deg, 14.9 dB, 64.9 dB | 58.1 deg (least of the three followers) | 0.46 to 0.67 V |
+| ss_hot | 1.71 dB | 0.54 dB | 0.43 dB | 0.98 us | 0.79 / 0.48 us | 60.5 deg, 11.4 dB, 64.0 dB | 57.7 deg | 0.36 to 0.64 V |
+| ff_cold | 1.34 dB | 0.84 dB | 0.32 dB | 0.57 us | 0.49 / 0.29 us | 56.8 deg, 10.3 dB, 66.0 dB | 56.8 deg (least of the three followers) | 0.41 to 0.61 V |
+| ff_hot | 1.70 dB | 1.33 dB | 0.34 dB | 0.70 us | 0.23 / 0.48 us | 55.9 deg, 9.9 dB, 57.1 dB | 57.5 deg | 0.30 to 0.58 V |
 
-The ss_cold and ff_cold loop figures come from `signoff sim signoff/botrmsprobe.toml stability
---corner ss_cold,ff_cold` on the tree with the OTA's start-up legs (2026-12-24), after the bench's
-v_ms sweeps were limited to 25 % past their targets: the sweeps to 80 uA of injection had stopped
-converging beyond the range, where the core leaves regulation. Every loop reading has one 0 dB
-crossing. The root's loop crosses at 0.9 to
-2.3 MHz, and its least margins are at 50 nA and code 0. The follower is read at the rest point
+The stability bench's v_ms sweeps run to 25 % past their targets, because beyond the range the
+core leaves regulation and the sweep stops converging. Every loop reading has one 0 dB crossing.
+The root's loop crosses at 0.75 to 2.3 MHz, and its least margins are at 50 nA and code 0. The follower is read at the rest point
 only. The root regulates from 50 nA to 25 uA or out's ceiling at codes 0 and 127 in the root
 bench at every corner. At ff_hot the clamp reference (145 to 157 nA) comes close to I_o at
 50 nA and code 0 (162 nA).
@@ -956,23 +972,36 @@ The root's supply current at 5 uA is 115 uA (code 0) and 193 uA (code 127) at ss
 133 uA and 215 uA at ff_hot (scratch operating points as for the headroom). Most of it is the
 output copy, out / R_o. At code 127 out sits at its ceiling from about 5.7 uA.
 
+The rest clamp's loop, broken at Mce's gate with no input (the rest bench, at the model's codes,
+at intercept 0 and 512, at slope codes 0 and 127 with intercept 0, and at every intercept code
+where the clamp holds 5 to 95 % of its deepest current), has at least 57.1 deg at tt, 64.1 at
+ss_cold, 61.6 at ss_hot, 60.7 at ff_cold and 67.5 at ff_hot, crossing at 0.76 to 2.6 MHz. The
+least margins sit where the clamp lets go, a few codes above the model's. At intercept 512 the
+clamp is let go at every corner. With no input at the model's codes out rests at 23.8 mV at tt,
+19.6 at ss_cold, 24.7 at ss_hot, 15.5 at ff_cold and 27.2 at ff_hot, and after a 1 nA, 50 ns kick
+into ims it moves by under 0.0001 mV peak-to-peak from 10 to 20 us (rest_pp).
+
+The -25 dBm reading from rest at cw's codes settles (0.01 dB between its windows) from 1.08 us at
+tt, 1.08 at ss_cold, 1.34 at ss_hot, 0.91 at ff_cold and 1.17 at ff_hot (scratch 2.2 us transients
+of the whole detector, 2026-12-25), within the reading lengths of bench.T_READ_US.
+
 The whole-detector startup deck with the OTA's old bias legs read 3.26 us at tt (vcm and the x
 common mode within 5 mV from 0.40 us after the ramp, the OTA's output node from 2.89 us and out
 from 3.26 us). With the OTA's start-up legs in place (botrms_ota, Start-up) it reads 1.33 us at
-tt, 1.52 at ss_cold, 1.48 at ss_hot, 1.16 at ff_cold and 1.01 at ff_hot (`signoff sim
-signoff/botrmsprobe.toml startup`, 2026-12-24), so the root's clamp and bleeds, which come from
+tt, 1.53 at ss_cold, 1.48 at ss_hot, 1.15 at ff_cold and 1.01 at ff_hot (`signoff sim
+signoff/botrmsprobe.toml startup`, 2026-12-25), so the root's clamp and bleeds, which come from
 the master that the pedestal uses, need no start-up path of their own.
 
 Against the rules, the cell still falls short in these places:
 
-- Law after the fit: 0.53 to 1.57 dB in the low band and 0.32 to 0.50 dB in the high band, against
+- Law after the fit: 0.53 to 1.33 dB in the low band and 0.32 to 0.50 dB in the high band, against
   0.25 and 0.10 dB (root_fit_low, root_fit_high). The high band is the core's moderate inversion.
   Lower densities in M2 and M4 slow the gate nodes in proportion, and the step from rest then
   passes 1 us. The low band has two parts: the rest clamp holds I_o up at code 0 and the bottom
-  of the range (+0.37 dB at tt, +1.57 dB at ff_hot, where its reference is largest), and the core
+  of the range (+0.37 dB at tt, +1.33 dB at ff_hot, where its reference is largest), and the core
   pulls code 127 down (-0.32 dB at tt). A clamp whose threshold follows sqrt(i_ref) would remove
   the first part.
-- root_law (1.33 to 1.75 dB, no fit) and root_settle (0.55 to 0.96 us) stay over 0.15 dB and
+- root_law (1.34 to 1.75 dB, no fit) and root_settle (0.57 to 0.98 us) stay over 0.15 dB and
   0.25 us. root_rest (1.0 us) is met at every corner.
 - At ff_hot the root loop's gain margin is 9.9 dB against the architecture's 10 dB (its phase
   margin, the row, is 55.9 deg).
@@ -986,11 +1015,16 @@ Against the rules, the cell still falls short in these places:
 | benches/root.sp | `signoff sim signoff/botrmsprobe.toml root --corner C` | law_err_db, fit_low_db, fit_high_db |
 | benches/root_step.sp | `signoff sim signoff/botrmsprobe.toml root_step --corner C` | settle_us, step10_up_us, step10_down_us |
 | benches/stability.py | `signoff sim signoff/botrmsprobe.toml stability --corner C` | pm_root_deg, gm_root_db, dc_root_db, pm_fvf_deg |
+| benches/rest.py | `signoff sim signoff/botrmsprobe.toml rest --corner C` | pm_clamp_deg, gm_clamp_db, out_rest_v, pp_mv |
 
 Both root decks stand an ideal current source in for the OTA and use the real botrms_dac for
 i_ref. They read the pedestal sink and the bleeds at the operating point and place the stimulus
 at the root's zero, so i_sig = 0 means the same at every corner. The stability bench breaks the
 root's loop at XMg's gate va and the core's follower at XMt's gate d2, as its BREAKS table says.
+The rest bench breaks the clamp's loop at XMce's gate c, where the diode XMcd keeps the operating
+point. It takes the model's codes from the production routine and scans the intercept codes
+16 either side of them at their operating points, so that the codes where the clamp lets go are
+read as well.
 
 ### A third root with a log-domain error detector, kept out of the cell
 

@@ -433,3 +433,33 @@ Runs of 2026-12-24 on the tree with the root and the OTA's start-up legs merged.
   averaging's 97 ns, so the root's loop at the top of its range sets it. Not adopted: T would
   fall by 0.05 us or less at most levels.
 
+## The rest clamp's loop
+
+- **With no input at the trimmed codes out rang by 12 to 57 mV peak-to-peak at tt, ss_cold and
+  ff_cold** (a 20 us transient from the operating point, cw's codes), and the clamp's loop,
+  broken at XMce's gate, had -27 to -15 deg at the five corners (`signoff sim
+  signoff/botrmsprobe.toml rest` on the earlier cell, 2026-12-25). No bench had broken that loop:
+  the stability bench breaks the root at XMg with intercept 512, where the clamp is let go, and
+  the startup deck runs at the power-on codes. Cause: Mgk and the sink Mfs met at c, a
+  high-impedance node that only parasitics load, so c integrated as well as e behind the Miller
+  capacitor, and with no zero the phase at the crossing passed -180 deg. Fix: a diode Mcd at c
+  and a mirror Mce of four times it into e, so c is a low-impedance node and the loop has one
+  integrator: 57 to 68 deg, and out holds within 0.0001 mV peak-to-peak.
+- **A series R-C from c to vdd (27 kohm, 0.63 pF)** gave 85, 66 and 72 deg at the trimmed codes
+  at tt, ss_cold and ff_cold, but 21 to 38 deg at slope code 127 and intercept 0, and the root
+  from rest took 1.43 to 2.10 us (root_rest is 1 us), because c had to charge 0.63 pF before the
+  clamp let go. With 1 Mohm and 0.3 pF (ideal parts) the margin fell to 46 deg at ff_cold. Not kept.
+- **The shortfall returned into the input diode a instead of e.** With mirrors of one half and
+  one third the margin was 26 and 49 deg at code 127, because the root's gain from a to I_o goes
+  as i_ref. A mirror of one quarter kept 58 deg, but Mg rested lower and the root from rest took
+  1.003 us at ss_hot. Not kept.
+- **A clamp on a copy of M4 (its threshold in I4, the same at every slope code)** gave -29 deg
+  at code 0 and rested out at up to 44 mV at the trimmed codes, near the -25 dBm reading. Not kept.
+- **A leaky return device.** Mcd 2 um and Mce 8 um wide at 0.5 um leaked 2.4 nA into e at
+  ff_hot with the clamp let go, which moved out by +0.7 % at 90 nA in root_step. Fix: 0.5 um and
+  2 um wide at 1 um, 0.4 nA.
+- **From rest the new clamp is 0.01 to 0.02 us slower at four corners** (root_rest 0.57 to
+  0.98 us against 0.55 to 0.96 us), because Mg rests I_e / 4 under its reference where the old
+  clamp held it at the reference. A reference 7 and 10 % higher gave nearly the old figures back
+  but took root_fit_low at tt from 0.53 to 0.64 and 0.79 dB, and five times the shortfall took
+  the margin to 48 deg. Left as it is; the -25 dBm readings from rest stay within bench.T_READ_US.
