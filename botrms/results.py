@@ -32,17 +32,38 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "") + (" (own row)" if row["own"] else "")
 
 
+def conditions(at):
+    """The key part of a row's `at` settings: ((name, value), ...) sorted; one value a setting."""
+    pairs = []
+    for name, value in sorted((at or {}).items()):
+        if isinstance(value, (list, tuple)):
+            sys.exit(f"row setting {name} = {value!r}: the table takes one value a setting")
+        pairs.append((name, float(value)))
+    return tuple(pairs)
+
+
+def where_key(where):
+    """The corner of a values.csv 'where', with its settings where it has any: "ss_cold, mean of
+    40 samples" gives "ss_cold", "ff_hot vdd=1.08" gives ("ff_hot", (("vdd", 1.08),))."""
+    words = [w for w in re.split(r"[/ ,]+", where) if w]
+    settings = {}
+    for word in words[1:]:
+        if "=" in word:
+            name, _, value = word.partition("=")
+            settings[name] = value
+    return (words[0], conditions(settings)) if settings else words[0]
+
+
 def values(out):
-    """{row: {corner: value}} from spec/values.csv."""
+    """{row: {corner or (corner, settings): value}} from spec/values.csv."""
     path = out / "spec" / "values.csv"
     if not path.is_file():
         sys.exit(f"{path} is missing: run 'signoff run {CONFIG.relative_to(ROOT)}' first")
     found = {}
     with open(path) as f:
         for rec in csv.DictReader(f):
-            where = re.split(r"[/ ,]", rec["where"])[0]       # "ss_cold, mean of 40 samples"
             try:
-                found.setdefault(rec["row"], {})[where] = float(rec["value"])
+                found.setdefault(rec["row"], {})[where_key(rec["where"])] = float(rec["value"])
             except ValueError:
                 sys.exit(f"{path}: row {rec['row']} at {rec['where']} has value {rec['value']!r}")
     return found
@@ -53,8 +74,9 @@ def printed(out, row, corners):
     command.log at each corner (signoff's values.csv leaves out a row that lacks a corner)."""
     bench, name = row["figure"].split(".", 1)
     found = {}
+    folder = "".join(f"_{k}_{v:g}" for k, v in conditions(row.get("at")))
     for corner in corners:
-        log = out / "spec" / bench / corner / "command.log"
+        log = out / "spec" / bench / f"{corner}{folder}" / "command.log"
         if not log.is_file():
             continue
         for line in log.read_text().splitlines():
@@ -92,9 +114,13 @@ def table(report, found, out, run):
              "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
         got = found.get(row["name"]) or printed(out, row, corners)
+        settings = conditions(row.get("at"))
+        if settings:
+            got = {c: got[(c, settings)] for c in corners if (c, settings) in got} if row["name"] in found else got
         cells = [f"{got[c]:.4g}" if c in got else ("-" if row.get("corners") and c not in row["corners"]
                                                    else "no value") for c in corners]
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status(items, row)} |")
+        label = row["name"] + (" (at " + ", ".join(f"{k} = {v:g}" for k, v in settings) + ")" if settings else "")
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {status(items, row)} |")
     return "\n".join(lines + ["", MARK_END])
 
 

@@ -18,6 +18,19 @@ def test_corner_and_mismatch_rows_land_at_their_corner(tmp_path):
                      "startup": {"ff_hot": 3.4}}
 
 
+def test_a_row_at_another_supply_keeps_its_own_key_and_leaves_the_corner_alone(tmp_path):
+    write(tmp_path, ["law_m25,ff_hot,0.63,dB,schematic",
+                     "law_m25_lv,ff_hot vdd=1.08,1.02,dB,schematic",
+                     "law_m25,ff_hot vdd=1.08,1.02,dB,schematic"])
+    found = results.values(tmp_path)
+    assert found["law_m25"]["ff_hot"] == 0.63
+    assert found["law_m25"][("ff_hot", (("vdd", 1.08),))] == 1.02
+    assert found["law_m25_lv"] == {("ff_hot", (("vdd", 1.08),)): 1.02}
+    assert results.conditions({"vdd": 1.08}) == (("vdd", 1.08),)
+    with pytest.raises(SystemExit):
+        results.conditions({"vdd": [1.08, 1.32]})
+
+
 def test_a_garbled_value_fails(tmp_path):
     write(tmp_path, ["tap_z,tt,n/a,ohm,schematic"])
     with pytest.raises(SystemExit):
