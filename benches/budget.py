@@ -64,8 +64,8 @@ def errors(out_fn, slope, icpt):
 
 
 def trimmed(view, g):
-    result = trim.trim(view.out, part=f"budget@{bench.corner()}", g=g, b_aim_u=law.B_AIM_U,
-                       ceiling_v=law.ceiling(bench.vdd()))
+    result = trim.trim(view.out, part=f"budget@{bench.corner()}", g=g,
+                       b_aim_u=law.b_aim_u(bench.temp()), ceiling_v=law.ceiling(bench.vdd()))
     return result, errors(view.out, result.slope, result.icpt)
 
 
@@ -78,7 +78,8 @@ def continuous(view, result):
         v20, v10 = (view.out(p, result.slope, x) for p in law.TRIM_LEVELS_DBM)
         return law.fit_two_point(v20, v10, g)
 
-    x = brentq(lambda c: fitted(c)[1] - law.B_AIM_U * law.U_LINE, result.icpt - 3, result.icpt + 3, xtol=1e-4)
+    aim = law.b_aim_u(bench.temp()) * law.U_LINE
+    x = brentq(lambda c: fitted(c)[1] - aim, result.icpt - 3, result.icpt + 3, xtol=1e-4)
     scale = law.s_target(g) / fitted(x)[0]
     return {p: float(law.law_error_db(view.out(p, result.slope, x, scale), p)) for p in LEVELS}, x
 

@@ -33,8 +33,8 @@ def main():
 
     refusal = None
     try:
-        result = trim.trim(m.out, part=part, b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(bench.vdd()),
-                           third_round=True)
+        result = trim.trim(m.out, part=part, b_aim_u=law.b_aim_u(bench.temp()),
+                           ceiling_v=law.ceiling(bench.vdd()), third_round=True)
     except trim.TrimError as err:
         # refused at verification: the codes stand, and the law at them is still the figure
         if err.result is None or not any(r.step == "verify" for r in err.result.readings):

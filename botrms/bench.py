@@ -60,6 +60,10 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+def temp():
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
 def read_time(p_dbm, corner_name=None):
     """T (s) of a CW reading at p_dbm at the corner."""
     name = corner_name or corner()
@@ -187,7 +191,7 @@ def trim_from_cw(bench_name):
     print(f"trim readings {t_trim * 1e6:g} us; levels " +
           ", ".join(f"{p} dBm {read_time(p) * 1e6:g} us" for p in sorted(T_READ_US[corner()])), flush=True)
     result = trim.trim(None, part=f"{bench_name}@{corner()}", verify=False,
-                       b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()),
+                       b_aim_u=law.b_aim_u(temp()), ceiling_v=law.ceiling(vdd()),
                        read_many=lambda reqs: parallel(lambda r: read_cw(*r, tstop=t_trim, tag="trim_"), reqs))
     print_trim(result, "r2_")
     for r in result.rounds:
@@ -232,7 +236,7 @@ def model_trim(m, bench_name):
     from botrms import law, model, trim
     part = f"{bench_name}@{corner()} (model)"
     try:
-        return trim.trim(m.out, part=part, b_aim_u=law.B_AIM_U, ceiling_v=law.ceiling(vdd()))
+        return trim.trim(m.out, part=part, b_aim_u=law.b_aim_u(temp()), ceiling_v=law.ceiling(vdd()))
     except trim.TrimError as err:
         if err.result is None or not any(r.step == "verify" for r in err.result.readings):
             raise

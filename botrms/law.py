@@ -14,8 +14,8 @@ the RF term only, since the intercept DAC adds after the squarer):
     out^2 = S^2 * (Vrms^2 * (1 - g * Vrms^2) + b)
 
 S is the slope (V/V), b the ms offset referred to the line (V^2 of Vrms^2). Knowing g, the trim
-aims at b = 0 and S = s_target(g), which centres the compression over -25 to -5 dBm. The unit of
-offsets is
+aims at b = +b_aim_u(T) (below) and S = s_target(g), which centres the compression over -25 to
+-5 dBm. The unit of offsets is
 
     u = Vrms(-25 dBm)^2 = 158 uV^2   (the line's ms signal at -25 dBm)
 
@@ -76,12 +76,22 @@ def law_error_db(out, p_dbm):
 G_CURV = 4.4                        # 1/V^2
 
 
-# The root stage reads low at the bottom of its range once the law is fitted through -20 and
-# -10 dBm: after trim at tt (first cut) the -25 dBm reading, settled (3 us), gave an ms offset of
-# -0.24 u where the fit said -0.07 u; the root alone, fitted through 0.16 and 1.6 uA, reads
-# -0.41 dB at 50 nA (its unit bench). The production routine aims the fitted intercept at
-# +B_AIM_U so that the bottom of the range lands near zero offset (trim(b_aim_u=B_AIM_U)).
-B_AIM_U = 0.17                      # u
+# The chain reads low at the bottom of its range at -40 C and not at 85 C once the law is fitted
+# through -20 and -10 dBm (design notes, Readings and trim). Every part is trimmed at its
+# temperature of use, so the routine aims the fitted intercept at b_aim_u(T) of that temperature.
+T_COLD, T_HOT = -40.0, 85.0         # C, the specification's range
+B_AIM_COLD_U = 0.20                 # u, the aim at T_COLD
+B_AIM_HOT_U = -0.03                 # u, the aim at T_HOT
+
+
+def b_aim_u(temp_c):
+    """The fitted intercept (u) that the routine aims at for a part trimmed at temp_c (C), linear
+    from B_AIM_COLD_U at T_COLD to B_AIM_HOT_U at T_HOT; ValueError outside that range."""
+    if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
+        raise ValueError(f"trim temperature {temp_c!r} is not a number of C")
+    if not T_COLD <= temp_c <= T_HOT:
+        raise ValueError(f"trim temperature {temp_c} C is outside {T_COLD:g} to {T_HOT:g} C")
+    return B_AIM_COLD_U + (B_AIM_HOT_U - B_AIM_COLD_U) * (temp_c - T_COLD) / (T_HOT - T_COLD)
 
 
 def law_out(p_dbm, s, b, g=G_CURV):

@@ -4,8 +4,8 @@ Design review
 Every finding of the reviews of the plan: the first review (DR1 to DR10), the review of the
 first cut at the corners (DR11 to DR20), the second review of the plan (R2.1, R2.2), the
 review of the revised plan (DR21 to DR28) and the review of the corners and the model (DR29 to
-DR43, with the additions from the trace of the model's noise deck), and the rest state at trimmed
-codes (DR44). The test or run names a bench of
+DR43, with the additions from the trace of the model's noise deck), the rest state at trimmed
+codes (DR44) and the law at fast, 1.08 V, 85 C (DR45). The test or run names a bench of
 ``signoff/botrmsprobe.toml``, a pytest case under ``tests/`` or a make target; each status
 names the run that gave its figures. Run A is `signoff run signoff/botrmsprobe.toml` on the tree
 of 2026-12-24 with the log-domain root, before the slope DAC's master was centred.
@@ -296,3 +296,9 @@ of 2026-12-24 with the log-domain root, before the slope DAC's master was centre
      - Diode at c, four-to-one return into e.
      - stab_clamp, rest_pp (rest bench)
      - 57 to 68 deg at five corners (signoff sim rest, 2026-12-25), met
+   * - DR45
+     - Fast, 1.08 V, 85 C: -25 dBm reads +1.02 dB after trim.
+     - serious
+     - The intercept's aim follows the trim temperature.
+     - law_m25_lv, law_m15_lv, law_m5_lv, law_model_lv
+     - +0.20 dB on transistors (cw, 2026-12-25), met

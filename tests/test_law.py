@@ -132,3 +132,18 @@ def test_synthetic_part_follows_the_law_and_clips():
     dead = SyntheticPart(b_u=-10.0, floor=(2e-3) ** 2)        # -20 dBm is below the offset
     assert dead.read(-20, 32, ICPT_MID) == pytest.approx(2e-3)
     assert SyntheticPart(b_u=-10.0, floor=0.0).read(-20, 32, ICPT_MID) == 0.0
+
+
+# ---------------------------------------------------------------- the intercept's aim
+
+def test_the_aim_runs_from_the_cold_end_to_the_hot_end():
+    assert law.b_aim_u(-40) == pytest.approx(law.B_AIM_COLD_U)
+    assert law.b_aim_u(85) == pytest.approx(law.B_AIM_HOT_U)
+    assert law.b_aim_u(22.5) == pytest.approx((law.B_AIM_COLD_U + law.B_AIM_HOT_U) / 2)
+    assert law.b_aim_u(-40) > law.b_aim_u(27) > law.b_aim_u(85)
+
+
+@pytest.mark.parametrize("temp_c", [-40.1, 85.1, 300.0, float("nan"), "27", None, True])
+def test_the_aim_refuses_a_temperature_outside_the_range_or_not_a_number(temp_c):
+    with pytest.raises(ValueError):
+        law.b_aim_u(temp_c)

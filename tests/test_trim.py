@@ -435,15 +435,18 @@ def test_a_refusal_carries_what_was_read():
     assert [r.p_dbm for r in info.value.result.readings] == [-20, -10, -20]
 
 
-def test_b_aim_lands_the_fitted_intercept_where_it_is_aimed():
-    """trim(b_aim_u=...) aims the fitted offset at +b_aim (the root's low-end deficit, law.B_AIM_U)
-    and judges the law with b - b_aim: on a part whose root reads that much low at the bottom,
-    modelled here as an exact part with offset -b_aim seen only below -20 dBm, -25 dBm lands near 0 dB."""
+@pytest.mark.parametrize("temp_c", [-40.0, 27.0, 85.0])
+def test_b_aim_lands_the_fitted_intercept_where_it_is_aimed(temp_c):
+    """trim(b_aim_u=...) aims the fitted offset at +b_aim (the chain's low-end deficit at the trim
+    temperature, law.b_aim_u) and judges the law with b - b_aim: on a part whose low end reads that
+    much low, modelled here as an exact part with offset -b_aim seen only below -20 dBm, -25 dBm
+    lands near 0 dB."""
+    aim = law.b_aim_u(temp_c)
     part = SyntheticPart(b_u=3.0)
-    res = trim(part.read, part="aim", b_aim_u=law.B_AIM_U)
+    res = trim(part.read, part="aim", b_aim_u=aim)
     assert res.verified
-    assert res.b_final / U_LINE == pytest.approx(law.B_AIM_U, abs=0.1)
-    low = law_out(-25, res.s_final, res.b_final - law.B_AIM_U * U_LINE, res.g)
+    assert res.b_final / U_LINE == pytest.approx(aim, abs=0.1)
+    low = law_out(-25, res.s_final, res.b_final - aim * U_LINE, res.g)
     assert abs(law_error_db(low, -25)) < 0.3
 
 

@@ -79,12 +79,44 @@ S and the DAC law, aimed at s_target(g). The intercept code comes from b and the
 sensitivity, aimed at +1 u so that round 2's -20 dBm reading stays clear of the root's floor.
 
 Round 2 reads -20 and -10 dBm at those codes. Its own S gives the slope by the DAC law, and its own
-b with round 1's measured sensitivity gives the intercept, aimed at b_aim (law.B_AIM_U on the
-benches). We do not take a secant through round 1's point, because round 1's pre-offset passes
+b with round 1's measured sensitivity gives the intercept, aimed at b_aim = law.b_aim_u(T) of the
+temperature T at which the part is trimmed (below). We do not take a secant through round 1's point, because round 1's pre-offset passes
 through every ms-domain compression (the V-to-I, the root's law at its top currents) and the secant
 would carry it into round 2's step. Of the slope codes +-1 and intercept codes +-2 about the
 result, the routine keeps the pair whose predicted law has the smallest worst error from -25 to
 -5 dBm, so that the quantisation residues of the two DACs and the known compression partly cancel.
+
+### The intercept's aim
+
+Fitted through -20 and -10 dBm, the chain reads low at the bottom of its range at -40 C and not
+at 85 C. The model's composition of each corner, trimmed with its intercept code made continuous
+(so that the DAC's step does not hide it), gives these -25 dBm errors for an aim of +0.17 u, and
+the aims that would put -25 dBm at 0 dB (scratch runs of the model with the budget bench's
+continuous codes, 2026-12-25):
+
+| corner | -25 dBm at +0.17 u | dB per u of aim | aim for 0 dB |
+|---|---|---|---|
+| ss_cold | -0.09 dB | 4.5 | +0.19 u |
+| ss_cold at 1.32 V | -0.26 dB | 4.7 | +0.23 u |
+| ff_cold | -0.14 dB | 4.6 | +0.20 u |
+| tt | +0.31 dB | 4.1 | +0.09 u |
+| ss_hot | +0.56 dB | 3.8 | +0.02 u |
+| ff_hot | +0.79 dB | 3.5 | -0.05 u |
+| ff_hot at 1.08 V | +0.77 dB | 3.6 | -0.05 u |
+
+The spread follows temperature, and process and supply move it by 0.1 u at most. Every part is
+trimmed at its temperature of use, so the routine aims at
+
+    b_aim(T) = B_AIM_COLD + (B_AIM_HOT - B_AIM_COLD) (T + 40 C) / 125 C,
+    B_AIM_COLD = +0.20 u,  B_AIM_HOT = -0.03 u,
+
+which leaves the continuous -25 dBm error within -0.20 to +0.08 dB at those seven conditions, where
+the single aim of +0.17 u that the routine used before left -0.26 to +0.79 dB. The DAC's half
+step adds up to 0.2 dB at -25 dBm. law.b_aim_u refuses a temperature outside -40 to 85 C, and
+the benches pass their corner's temperature. On transistors -25 dBm now reads +0.13 dB at ff_cold
+and +0.20 dB with fast transistors at 1.08 V and 85 C, where the fixed aim read -0.11 and
++1.02 dB (cw, 2026-12-25). The model's law at every corner and the mismatch samples follow in
+the same way (README, Results).
 
 ### Verification and the third round
 

@@ -48,6 +48,7 @@ them; "core bench" is the driver and squarer alone with ideal bias currents and 
   50 nA), so the fit's intercept is optimistic by about 0.17 u. Fix: the routine aims the fitted
   intercept at +B_AIM_U = 0.17 u and judges the law with that deficit (trim(b_aim_u=...),
   law.B_AIM_U), a design constant like g; the fix at the cause is the root's low-current law.
+  The aim now follows the trim temperature (the intercept's aim at the crossings, below).
 - **The trim's curvature placeholder over-corrected the low end.** With stand-ins for the OTA,
   root and DAC, -30 dBm read -0.97 dB after trim. Cause: G_CURV = 4.2 (the budget edge) against
   a core compressing about half that, so the fit made a positive intercept and the trim
@@ -463,3 +464,19 @@ Runs of 2026-12-24 on the tree with the root and the OTA's start-up legs merged.
   clamp held it at the reference. A reference 7 and 10 % higher gave nearly the old figures back
   but took root_fit_low at tt from 0.53 to 0.64 and 0.79 dB, and five times the shortfall took
   the margin to 48 deg. Left as it is; the -25 dBm readings from rest stay within bench.T_READ_US.
+
+## The intercept's aim at the crossings
+
+- **The law at -25 dBm read +1.02 dB after trim with fast transistors at 1.08 V and 85 C**
+  (cw at ff_hot with vdd 1.08 V, codes 85 and 438, 2026-12-25), and +0.98 dB at ff_hot. The
+  corners paired fast transistors with 1.32 V only, and the crossings run reached this one with
+  the blocks' own benches alone. Cause: the routine aimed the fitted intercept at a fixed +0.17 u,
+  taken at tt, where the chain reads low at -25 dBm. At -40 C it reads lower and at 85 C not at
+  all, so at 85 C the lift was left over (+0.77 dB with continuous codes in the model), and one
+  intercept step more took it past 1 dB. Fix: the aim follows the trim temperature, +0.20 u at
+  -40 C to -0.03 u at 85 C (law.b_aim_u). On transistors -25 dBm now reads +0.20 dB there and
+  +0.13 dB at ff_cold (cw, 2026-12-25), and the model's 40 samples at ss_cold pass 19 times
+  against 17 with the fixed aim.
+- **A single aim of +0.11 u** (the one that balances the model's continuous -25 dBm errors over
+  the five corners and both crossings) still left -0.56 dB at ss_cold with 1.32 V and +0.57 dB
+  at ff_hot before the DAC's half step, and took ff_cold from -0.14 to -0.43 dB. Not kept.
