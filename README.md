@@ -86,6 +86,10 @@ Run: .ci/run on a clean clone of commit 49eebf9 with an empty HOME (signoff run 
 
 <!-- end of results table -->
 
+startup is read after a 1 us supply ramp with RF off, at the power-on codes. With a signal
+present at power-up at the trimmed codes, out takes longer than 2 us to settle within 0.5 dB at
+ss_hot and ff_hot.
+
 The model (botrms/model.py, bench `model`) composes each part from its blocks' DC sweeps, .ac and
 one 60 ns transient, and trims it with the production routine. In the signoff run of this tree
 (run A on `signoff/pending`, 2026-12-24) it trims at every corner, ss_cold included, with

@@ -142,7 +142,8 @@ and a round 3 that would keep the codes refuses the part at once. A bench that t
 verification readings itself (cw reads every level at the final codes side by side) calls the
 routine in three steps:
 
-    result = trim.trim(None, part=..., verify=False, read_many=..., ceiling_v=...)
+    result = trim.trim(None, part=..., verify=False, read_many=..., ceiling_v=...,
+                       b_aim_u=law.b_aim_u(T))
     trim.follow(result, v20, v10, ceiling_v)    # verified, or round 3 taken and new codes set
     trim.verify(result, v20, v10, ceiling_v)    # only where follow left result.verified False
 
@@ -771,16 +772,21 @@ with the cells copied under build/start/ gave, on the same day:
 | ff_hot | 0.26 us | 0.26 us | 0.79 us | 1.44 us | 1.44 us |
 
 With the root that is now the cell (botrms_sqrt, grown from the fourth attempt, its zero under
-5 uA at every corner) and the same OTA, the project's own configuration gave on the same day
-(`signoff sim signoff/botrmsprobe.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`):
+5 uA at every corner, its rest clamp returning into e through a diode) and the same OTA, the
+project's own configuration gives (`signoff sim signoff/botrmsprobe.toml startup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-25):
 
 | corner | vcm | x common mode | ims | out | t_us |
 |---|---|---|---|---|---|
-| tt | 0.40 us | 0.40 us | 1.20 us | 1.33 us | 1.33 us |
-| ss_cold | 0.37 us | 0.37 us | 1.25 us | 1.52 us | 1.52 us |
+| tt | 0.40 us | 0.41 us | 1.20 us | 1.33 us | 1.33 us |
+| ss_cold | 0.37 us | 0.37 us | 1.25 us | 1.53 us | 1.53 us |
 | ss_hot | 0.46 us | 0.46 us | 1.33 us | 1.48 us | 1.48 us |
-| ff_cold | 0.25 us | 0.25 us | 1.08 us | 1.16 us | 1.16 us |
+| ff_cold | 0.25 us | 0.25 us | 1.08 us | 1.15 us | 1.15 us |
 | ff_hot | 0.25 us | 0.26 us | 0.91 us | 1.01 us | 1.01 us |
+
+startup is read after a 1 us supply ramp with RF off, at the power-on codes. With a signal
+present at power-up at the trimmed codes, out takes longer than 2 us to settle within 0.5 dB at
+ss_hot and ff_hot.
 
 The fourth root's trouble at ss_cold and ff_cold, below, is gone with the cell's root.
 
@@ -1019,10 +1025,9 @@ of the whole detector, 2026-12-25), within the reading lengths of bench.T_READ_U
 
 The whole-detector startup deck with the OTA's old bias legs read 3.26 us at tt (vcm and the x
 common mode within 5 mV from 0.40 us after the ramp, the OTA's output node from 2.89 us and out
-from 3.26 us). With the OTA's start-up legs in place (botrms_ota, Start-up) it reads 1.33 us at
-tt, 1.53 at ss_cold, 1.48 at ss_hot, 1.15 at ff_cold and 1.01 at ff_hot (`signoff sim
-signoff/botrmsprobe.toml startup`, 2026-12-25), so the root's clamp and bleeds, which come from
-the master that the pedestal uses, need no start-up path of their own.
+from 3.26 us). With the OTA's start-up legs in place it meets 2 us at every corner (botrms_ota,
+Start-up, where its condition is given), so the root's clamp and bleeds, which come from the
+master that the pedestal uses, need no start-up path of their own.
 
 Against the rules, the cell still falls short in these places:
 
