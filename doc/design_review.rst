@@ -295,10 +295,10 @@ of 2026-12-24 with the log-domain root, before the slope DAC's master was centre
      - serious
      - Diode at c, four-to-one return into e.
      - stab_clamp, rest_pp (rest bench)
-     - 57 to 68 deg at five corners (signoff sim rest, 2026-12-25), met
+     - 57.1 to 67.5 deg, rest_pp under 0.0001 mV (CI of 56e02f2), met
    * - DR45
      - Fast, 1.08 V, 85 C: -25 dBm reads +1.02 dB after trim.
      - serious
      - The intercept's aim follows the trim temperature.
      - law_m25_lv, law_m15_lv, law_m5_lv, law_model_lv
-     - +0.20 dB on transistors (cw, 2026-12-25), met
+     - +0.20 dB on transistors, model 0.33 dB (CI of 56e02f2), met

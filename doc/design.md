@@ -110,8 +110,9 @@ trimmed at its temperature of use, so the routine aims at
     b_aim(T) = B_AIM_COLD + (B_AIM_HOT - B_AIM_COLD) (T + 40 C) / 125 C,
     B_AIM_COLD = +0.20 u,  B_AIM_HOT = -0.03 u,
 
-which leaves the continuous -25 dBm error within -0.20 to +0.08 dB at those seven conditions, where
-the single aim of +0.17 u that the routine used before left -0.26 to +0.79 dB. The DAC's half
+which leaves the continuous -25 dBm error within -0.29 to +0.05 dB at those seven conditions
+(`make budget` and the same bench at the two crossings, 2026-12-25), where the single aim of
++0.17 u that the routine used before left -0.26 to +0.79 dB. The DAC's half
 step adds up to 0.2 dB at -25 dBm. law.b_aim_u refuses a temperature outside -40 to 85 C, and
 the benches pass their corner's temperature. On transistors -25 dBm now reads +0.13 dB at ff_cold
 and +0.20 dB with fast transistors at 1.08 V and 85 C, where the fixed aim read -0.11 and
@@ -261,8 +262,8 @@ could not compose a reading for 4, three of them at -30 dBm, which the sample's 
 
 ### Error budget from the model
 
-`make budget` runs the bench `budget` at the five corners (2026-12-24, this tree before the slope
-DAC's master was centred). It trims the model with the production routine, then trims it again
+`make budget` runs the bench `budget` at the five corners (2026-12-25, the tree of the clean-clone
+CI of 56e02f2). It trims the model with the production routine, then trims it again
 with one block made ideal at a time, and gives the largest law error from -25 to -5 dBm and its
 value at -25, -15 and -5 dBm. The ideal root is out^2 fitted as a straight line in the input
 current over its straight part. The ideal core carries the small-signal ms gain at -30 dBm
@@ -272,50 +273,53 @@ the fitted offset at its aim, and the slope to the target S.
 
 | corner | model, worst (-25 / -15 / -5 dBm) | continuous DAC | ideal root | ideal core, g = 0 | ideal V-to-I |
 |---|---|---|---|---|---|
-| tt | 0.59 (+0.59 / +0.37 / -0.43) | 0.45 (+0.31 / +0.33 / -0.45) | 0.41 (+0.31 / +0.27 / -0.41) | 0.91 (+0.91 / +0.15 / +0.00) | 0.59 |
-| ss_cold | 0.48 (-0.09 / +0.39 / -0.48) | 0.49 (-0.10 / +0.38 / -0.49) | 0.59 (+0.24 / +0.39 / -0.59) | 0.81 (+0.81 / +0.15 / +0.32) | 0.48 |
-| ss_hot | 0.51 (+0.51 / +0.30 / -0.39) | 0.56 (+0.56 / +0.29 / -0.41) | 0.40 (+0.40 / +0.29 / -0.39) | 1.33 (+1.33 / +0.21 / +0.12) | 0.51 |
-| ff_cold | 0.45 (-0.40 / +0.42 / -0.42) | 0.48 (-0.14 / +0.39 / -0.48) | 0.47 (+0.47 / +0.31 / -0.39) | 0.24 (+0.13 / +0.19 / +0.01) | 0.44 |
-| ff_hot | 0.96 (+0.96 / +0.27 / -0.33) | 0.79 (+0.79 / +0.25 / -0.33) | 0.62 (+0.62 / +0.25 / -0.22) | 1.01 (+1.01 / +0.08 / -0.11) | 0.96 |
+| tt | 0.45 (+0.02 / +0.30 / -0.45) | 0.45 (-0.10 / +0.29 / -0.45) | 0.36 (-0.04 / +0.29 / -0.36) | 0.44 (+0.44 / +0.09 / -0.00) | 0.45 |
+| ss_cold | 0.49 (+0.09 / +0.39 / -0.49) | 0.49 (+0.05 / +0.39 / -0.49) | 0.63 (+0.51 / +0.38 / -0.63) | 0.93 (+0.93 / +0.04 / +0.19) | 0.49 |
+| ss_hot | 0.40 (+0.17 / +0.25 / -0.40) | 0.41 (-0.29 / +0.20 / -0.41) | 0.41 (-0.38 / +0.21 / -0.41) | 0.63 (+0.63 / -0.02 / -0.04) | 0.40 |
+| ff_cold | 0.46 (-0.17 / +0.43 / -0.43) | 0.48 (-0.00 / +0.40 / -0.48) | 0.56 (+0.56 / +0.32 / -0.39) | 0.31 (+0.20 / +0.26 / +0.08) | 0.46 |
+| ff_hot | 0.34 (+0.17 / +0.18 / -0.34) | 0.34 (+0.01 / +0.17 / -0.34) | 0.28 (-0.04 / +0.15 / -0.28) | 0.28 (+0.28 / -0.01 / -0.13) | 0.33 |
 
 The sources do not add. Each ideal block is trimmed again, and the fit moves the errors between
 levels. Three things stand out:
 
-- ff_hot's 0.96 dB sits at -25 dBm. The root accounts for 0.34 dB of it: its rest clamp holds I_o
-  up at the bottom of the range at ff_hot, where the clamp's reference (145 to 157 nA) is largest
-  against I_o (root_fit_low, 1.57 dB at ff_hot). The intercept DAC's half step accounts for
-  0.17 dB (the routine's code is 0.46 codes from the continuous one). The rest is the aim of the
-  fit (law.B_AIM_U) and the curvature constant, which centre the law over the range and lift
-  -25 dBm. The V-to-I adds nothing measurable.
-- Removing the core's compression and trimming with g = 0 makes -25 dBm worse at four corners.
+- The worst error now sits at -5 dBm at every corner (-0.34 to -0.49 dB), the compression that
+  s_target(g) centres over the range, and -25 dBm lies within -0.17 to +0.17 dB.
+- With an ideal root -25 dBm reads +0.51 and +0.56 dB at the cold corners and -0.04 to -0.38 dB
+  at the others. The aim b_aim(T) carries the real root's low-end deficit, which is largest at
+  -40 C, so an ideal root is over-corrected there (the intercept's aim, above).
+- Removing the core's compression and trimming with g = 0 makes -25 dBm worse at every corner.
   The routine's g centres the compression of the whole chain, which the root's law shares, so the
   core's compression partly cancels the root's at the bottom of the range.
-- The -20 dBm reading sits at +0.34 to +0.48 dB on transistors and in the model at every corner
-  (cw, run A). That is where the routine puts it: s_target(g) centres the compressed law over
-  -25 to -5 dBm, so the trim points read high and the ends low.
+
+The -20 dBm reading sits at +0.16 to +0.44 dB on transistors (cw in the clean-clone CI of
+56e02f2) and +0.15 to +0.43 dB in the model. That is where the routine puts it: s_target(g)
+centres the compressed law over -25 to -5 dBm, so the trim points read high and the ends low.
 
 Against the architecture's error budget, the same runs give each source's share as the change of
 the law when it is removed (model minus ideal, trimmed again), the largest over the corners:
 
 | source | budget, -25 / -15 / -5 dBm | from the model, -25 / -15 / -5 dBm |
 |---|---|---|
-| driver and squarer compression | 0.20 / 0.05 / 0.20 | -0.90 / +0.24 / -0.80 (ss_cold) |
-| root law | 0.25 / 0.10 / 0.10 | -0.87 (ff_cold) / +0.11 (ff_cold) / -0.11 (ff_hot) |
-| intercept and slope residues | 0.31 / 0.12 / 0.10 | +0.28 (tt) / +0.04 (tt) / +0.06 (ff_cold) |
+| driver and squarer compression | 0.20 / 0.05 / 0.20 | -0.84 / +0.35 / -0.68 (ss_cold) |
+| root law | 0.25 / 0.10 / 0.10 | -0.73 (ff_cold) / +0.11 (ff_cold) / +0.14 (ss_cold) |
+| intercept and slope residues | 0.31 / 0.12 / 0.10 | +0.46 (ss_hot) / +0.05 (ss_hot) / +0.05 (ff_cold) |
 | V-to-I compression | 0.10 / 0.02 / 0.10 | 0.01 or less on the worst level (the bench prints no levels for it) |
-| ripple, noise, finite settling | 0.10 / 0.05 / 0.05 | not in the model; agree_db 0.12 to 0.25 dB covers the model against the transistors |
+| ripple, noise, finite settling | 0.10 / 0.05 / 0.05 | not in the model; agree_db 0.14 to 0.24 dB covers the model against the transistors |
 
-The residues and the V-to-I stay within their budget. The compression and root rows are large
-and of opposite sign, because each is a share of one curvature that the routine's g and aim
-trim out together: removing one leaves the other uncorrected. Their sum is what the budget
-controls, and it is what the model's worst law (0.45 to 0.96 dB) shows.
+The V-to-I stays within its budget, and the residues do too except at -25 dBm at ss_hot. Of the
+codes about the result the routine keeps the pair whose predicted worst error from -25 to -5 dBm
+is smallest, and there that pair's intercept lies 1.25 codes from the continuous one. The
+compression and root rows are large and of opposite sign, because each is a share of one
+curvature that the routine's g and aim trim out together: removing one leaves the other
+uncorrected. Their sum is what the budget controls, and it is what the model's worst law (0.34
+to 0.49 dB) shows.
 
-The output noise estimate at the -25 dBm operating point, with the new root, is 12 mV rms at tt,
-6.8 mV at ss_cold, 12.6 mV at ss_hot, 12.2 mV at ff_cold and 14.4 mV at ff_hot (run A, 10 kHz to
-10 GHz). This is an estimate from .noise at a DC operating point. The trace of the model's noise
-deck in the architecture (Budgets, output noise) puts most of it in the OTA's folding PMOS and
-tails, referred to the OTA's input by its 9 uS Gm. It is about 40 times the reading noise that
-the routine needs, and the offset and noise work carries it.
+The output noise estimate at the -25 dBm operating point is 12.5 mV rms at tt, 6.7 mV at ss_cold,
+13.0 mV at ss_hot, 11.9 mV at ff_cold and 14.8 mV at ff_hot (the clean-clone CI of 56e02f2,
+10 kHz to 10 GHz). This is an estimate from .noise at a DC operating point. The trace of the
+model's noise deck in the architecture (Budgets, output noise) puts most of it in the OTA's
+folding PMOS and tails, referred to the OTA's input by its 9 uS Gm. It is about 40 times the
+reading noise that the routine needs, and the offset and noise work carries it.
 
 ## botrms_core: driver and squarer
 
