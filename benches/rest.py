@@ -6,6 +6,7 @@ import numpy as np  # noqa: E402
 
 import stability  # noqa: E402
 from botrms import bench, law, measure  # noqa: E402
+from botrms.stimulus import code_pins  # noqa: E402
 
 # CLAMP LOOP
 # The break is at the gate of the clamp's output device; its drain current at the operating point
@@ -28,9 +29,7 @@ def clamp_currents(points):
     first = points[0]
     lines = []
     for slope, icpt in points:
-        for name, code, bits in (("sl", slope, 7), ("ic", icpt, 10)):
-            for k in range(bits):
-                lines.append(f"alter @v{name}{k}[dc] = {vdd if (code >> k) & 1 else 0}")
+        lines += [f"alter @v{pin}[dc] = {vdd if bit else 0}" for pin, bit in code_pins(slope, icpt)]
         lines.append("op")
         lines.append(f"echo \"RESULT i_{slope}_{icpt} $&{CLAMP_IDS}\"")
     values = bench.run(stability.deck("rest clamp current per code", netlist, "", first[0], first[1],
@@ -64,12 +63,9 @@ def loop_points(slope, icpt):
 
 
 def clamp_reading(item):
+    """(label, margins, or None where the loop gain stays under 0 dB, or NoValue; out)."""
     label, slope, icpt = item
-    loop, name, cell, device, path = CLAMP[0], CLAMP[0], *CLAMP[1:]
-    try:
-        f, t, values = stability.loop_gain(loop, name, cell, device, path, "", slope, icpt, f"s{slope}_i{icpt}")
-    except bench.BenchError as err:
-        return label, err, None
+    f, t, values = stability.loop_gain(CLAMP[0], *CLAMP, "", slope, icpt, f"s{slope}_i{icpt}")
     if measure.peak_gain_db(t) < 0:
         return label, None, values.get("out")
     try:
@@ -82,8 +78,6 @@ def judge_clamp(readings):
     pms, gms = [], []
     for label, res, out in readings:
         where = label if out is None else f"{label} (out {out * 1e3:.1f} mV)"
-        if isinstance(res, bench.BenchError):
-            raise res
         if res is None:
             print(f"clamp at {where}: loop gain under 0 dB at every frequency, let go", flush=True)
             continue

@@ -113,10 +113,13 @@ def table(report, found, out, run):
              "| row | limit | " + " | ".join(corners) + " | status in this run |",
              "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
-        got = found.get(row["name"]) or printed(out, row, corners)
         settings = conditions(row.get("at"))
-        if settings:
-            got = {c: got[(c, settings)] for c in corners if (c, settings) in got} if row["name"] in found else got
+        if row["name"] in found:
+            got = found[row["name"]]
+            if settings:
+                got = {c: got[(c, settings)] for c in corners if (c, settings) in got}
+        else:
+            got = printed(out, row, corners)
         cells = [f"{got[c]:.4g}" if c in got else ("-" if row.get("corners") and c not in row["corners"]
                                                    else "no value") for c in corners]
         label = row["name"] + (" (at " + ", ".join(f"{k} = {v:g}" for k, v in settings) + ")" if settings else "")

@@ -18,13 +18,15 @@ def _bits(code, n, name):
     return [(code >> k) & 1 for k in reversed(range(n))]
 
 
+def code_pins(slope, icpt):
+    """[(pin, bit), ...] of both codes, most significant bit first: sl6..sl0, then ic9..ic0."""
+    pins = [(f"sl{k}", bit) for k, bit in zip(range(SLOPE_BITS - 1, -1, -1), _bits(slope, SLOPE_BITS, "slope"))]
+    pins += [(f"ic{k}", bit) for k, bit in zip(range(ICPT_BITS - 1, -1, -1), _bits(icpt, ICPT_BITS, "intercept"))]
+    return pins
+
+
 def code_sources(slope, icpt):
-    lines = []
-    for k, bit in zip(range(SLOPE_BITS - 1, -1, -1), _bits(slope, SLOPE_BITS, "slope")):
-        lines.append(f"Vsl{k} sl{k} 0 {'{vdd}' if bit else 0}")
-    for k, bit in zip(range(ICPT_BITS - 1, -1, -1), _bits(icpt, ICPT_BITS, "intercept")):
-        lines.append(f"Vic{k} ic{k} 0 {'{vdd}' if bit else 0}")
-    return "\n".join(lines)
+    return "\n".join(f"V{pin} {pin} 0 {'{vdd}' if bit else 0}" for pin, bit in code_pins(slope, icpt))
 
 
 def line_source(tones):
